@@ -1,0 +1,66 @@
+# guelder-sar build and test
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+TCLSH ?= tclsh
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := build/xschem_home
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+RTL := rtl/sar_ctrl.sv
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all views netlists rtl synth convert test unit signoff pending clean
+
+all: views convert
+
+views: netlists rtl synth
+
+netlists: $(NETLISTS)
+
+# xschem needs its own HOME folder, and undo in memory when several start at once
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@test -s $@
+
+rtl: build/rtl/sar_ctrl_cosim.vvp
+
+build/rtl/sar_ctrl_cosim.vvp: $(RTL) rtl/cosim/sar_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/cosim/sar_ctrl_cosim.sv $(RTL)
+
+synth: build/synth/sar_ctrl_gates.spice
+
+build/synth/sar_ctrl.json: $(RTL) scripts/synth.tcl
+	@mkdir -p build/synth
+	SYNTH_OUT=build/synth TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c scripts/synth.tcl
+
+build/synth/sar_ctrl_gates.spice: build/synth/sar_ctrl.json scripts/gates2spice.tcl
+	$(TCLSH) scripts/gates2spice.tcl $< $(HD_SPICE) $@
+
+# typical whole-ADC conversion, printing its codes
+convert: views
+	signoff sim signoff/sar.toml adc --corner tt
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+signoff: views
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: views unit
+	@$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

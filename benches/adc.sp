@@ -1,0 +1,199 @@
+guelder-sar whole ADC, controller by d_cosim: power-up, trim and a 16-step staircase
+
+.param tper=7.8125n tconv={16*tper}
+.param trel=2u
+* input staircase from -0.59 V to +0.59 V differential, one step a conversion
+.param vlo=-0.59 dv={1.18/15}
+* falling edge n sits at 1.05n + (n + 0.5) tper; reset release at 2 us makes
+* falling edge 306 the first sampling edge, so the input moves at edge 298
+* of each conversion, during the previous conversion's decisions
+.param tch0={1.05n + 298.5*tper} tread0={1.05n + 318.5*tper}
+.csparam tper={tper}
+.csparam tconv={tconv}
+.csparam tread0={tread0}
+.csparam vlo={vlo}
+.csparam dv={dv}
+.csparam half={dvdd/2}
+
+* supplies
+vsupply vdd_src 0 pwl(0 0 100n {vdd})
+rsupply vdd_src vdd 0.2
+vss vss 0 0
+
+* clock and reset
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {tper/2-100p} {tper})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {trel} 0 {trel+100p} {vdd})
+rrst rst_src rst_n 50
+vovr ovr_src 0 0
+rovr ovr_src trim_ovr 50
+vtrimin trimin_src 0 0
+
+rtrimin6 trimin_src trim_in_6 50
+rtrimin5 trimin_src trim_in_5 50
+rtrimin4 trimin_src trim_in_4 50
+rtrimin3 trimin_src trim_in_3 50
+rtrimin2 trimin_src trim_in_2 50
+rtrimin1 trimin_src trim_in_1 50
+rtrimin0 trimin_src trim_in_0 50
+
+* references at high impedance
+vref900 ref900_src 0 0.9
+vref600 ref600_src 0 0.6
+vref300 ref300_src 0 0.3
+rref900 ref900_src ref900 100k
+rref600 ref600_src ref600 100k
+rref300 ref300_src ref300 100k
+
+* inputs, 100 ohm a side
+vinp inp_src 0 pwl(0 {0.6+vlo/2}
++ {tch0+1*tconv} {0.6+(vlo+0*dv)/2} {tch0+1*tconv+1n} {0.6+(vlo+1*dv)/2}
++ {tch0+2*tconv} {0.6+(vlo+1*dv)/2} {tch0+2*tconv+1n} {0.6+(vlo+2*dv)/2}
++ {tch0+3*tconv} {0.6+(vlo+2*dv)/2} {tch0+3*tconv+1n} {0.6+(vlo+3*dv)/2}
++ {tch0+4*tconv} {0.6+(vlo+3*dv)/2} {tch0+4*tconv+1n} {0.6+(vlo+4*dv)/2}
++ {tch0+5*tconv} {0.6+(vlo+4*dv)/2} {tch0+5*tconv+1n} {0.6+(vlo+5*dv)/2}
++ {tch0+6*tconv} {0.6+(vlo+5*dv)/2} {tch0+6*tconv+1n} {0.6+(vlo+6*dv)/2}
++ {tch0+7*tconv} {0.6+(vlo+6*dv)/2} {tch0+7*tconv+1n} {0.6+(vlo+7*dv)/2}
++ {tch0+8*tconv} {0.6+(vlo+7*dv)/2} {tch0+8*tconv+1n} {0.6+(vlo+8*dv)/2}
++ {tch0+9*tconv} {0.6+(vlo+8*dv)/2} {tch0+9*tconv+1n} {0.6+(vlo+9*dv)/2}
++ {tch0+10*tconv} {0.6+(vlo+9*dv)/2} {tch0+10*tconv+1n} {0.6+(vlo+10*dv)/2}
++ {tch0+11*tconv} {0.6+(vlo+10*dv)/2} {tch0+11*tconv+1n} {0.6+(vlo+11*dv)/2}
++ {tch0+12*tconv} {0.6+(vlo+11*dv)/2} {tch0+12*tconv+1n} {0.6+(vlo+12*dv)/2}
++ {tch0+13*tconv} {0.6+(vlo+12*dv)/2} {tch0+13*tconv+1n} {0.6+(vlo+13*dv)/2}
++ {tch0+14*tconv} {0.6+(vlo+13*dv)/2} {tch0+14*tconv+1n} {0.6+(vlo+14*dv)/2}
++ {tch0+15*tconv} {0.6+(vlo+14*dv)/2} {tch0+15*tconv+1n} {0.6+(vlo+15*dv)/2})
+vinn inn_src 0 pwl(0 {0.6-vlo/2}
++ {tch0+1*tconv} {0.6-(vlo+0*dv)/2} {tch0+1*tconv+1n} {0.6-(vlo+1*dv)/2}
++ {tch0+2*tconv} {0.6-(vlo+1*dv)/2} {tch0+2*tconv+1n} {0.6-(vlo+2*dv)/2}
++ {tch0+3*tconv} {0.6-(vlo+2*dv)/2} {tch0+3*tconv+1n} {0.6-(vlo+3*dv)/2}
++ {tch0+4*tconv} {0.6-(vlo+3*dv)/2} {tch0+4*tconv+1n} {0.6-(vlo+4*dv)/2}
++ {tch0+5*tconv} {0.6-(vlo+4*dv)/2} {tch0+5*tconv+1n} {0.6-(vlo+5*dv)/2}
++ {tch0+6*tconv} {0.6-(vlo+5*dv)/2} {tch0+6*tconv+1n} {0.6-(vlo+6*dv)/2}
++ {tch0+7*tconv} {0.6-(vlo+6*dv)/2} {tch0+7*tconv+1n} {0.6-(vlo+7*dv)/2}
++ {tch0+8*tconv} {0.6-(vlo+7*dv)/2} {tch0+8*tconv+1n} {0.6-(vlo+8*dv)/2}
++ {tch0+9*tconv} {0.6-(vlo+8*dv)/2} {tch0+9*tconv+1n} {0.6-(vlo+9*dv)/2}
++ {tch0+10*tconv} {0.6-(vlo+9*dv)/2} {tch0+10*tconv+1n} {0.6-(vlo+10*dv)/2}
++ {tch0+11*tconv} {0.6-(vlo+10*dv)/2} {tch0+11*tconv+1n} {0.6-(vlo+11*dv)/2}
++ {tch0+12*tconv} {0.6-(vlo+11*dv)/2} {tch0+12*tconv+1n} {0.6-(vlo+12*dv)/2}
++ {tch0+13*tconv} {0.6-(vlo+12*dv)/2} {tch0+13*tconv+1n} {0.6-(vlo+13*dv)/2}
++ {tch0+14*tconv} {0.6-(vlo+13*dv)/2} {tch0+14*tconv+1n} {0.6-(vlo+14*dv)/2}
++ {tch0+15*tconv} {0.6-(vlo+14*dv)/2} {tch0+15*tconv+1n} {0.6-(vlo+15*dv)/2})
+rinp inp_src vinp 100
+rinn inn_src vinn 100
+
+.include cells/sar_analog.spice
+.include cells/cdac.spice
+.include cells/refbuf.spice
+.include cells/sar_comp.spice
+
+xadc vdd vss vinp vinn ref900 ref600 ref300 clk sample top_short comp_en trim_6 trim_5 trim_4 trim_3
++ trim_2 trim_1 trim_0 trimh dacp_hi_8 dacp_hi_7 dacp_hi_6 dacp_hi_5 dacp_hi_4 dacp_hi_3 dacp_hi_2
++ dacp_hi_1 dacp_hi_0 dacp_lo_8 dacp_lo_7 dacp_lo_6 dacp_lo_5 dacp_lo_4 dacp_lo_3 dacp_lo_2
++ dacp_lo_1 dacp_lo_0 dacn_hi_7 dacn_hi_6 dacn_hi_5 dacn_hi_4 dacn_hi_3 dacn_hi_2 dacn_hi_1
++ dacn_hi_0 dacn_lo_7 dacn_lo_6 dacn_lo_5 dacn_lo_4 dacn_lo_3 dacn_lo_2 dacn_lo_1 dacn_lo_0 comp
++ sar_analog
+
+* controller: Icarus through d_cosim, 50 ps bridge edges
+
+aclk_in [clk rst_n comp trim_ovr trim_in_6 trim_in_5 trim_in_4 trim_in_3 trim_in_2 trim_in_1
++ trim_in_0] [d_clk d_rst_n d_comp d_trim_ovr d_trim_in_6 d_trim_in_5 d_trim_in_4 d_trim_in_3
++ d_trim_in_2 d_trim_in_1 d_trim_in_0] to_digital
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
+actrl [d_clk d_rst_n d_comp d_trim_ovr d_trim_in_6 d_trim_in_5 d_trim_in_4 d_trim_in_3 d_trim_in_2
++ d_trim_in_1 d_trim_in_0] [d_sample d_top_short d_comp_en d_trim_6 d_trim_5 d_trim_4 d_trim_3
++ d_trim_2 d_trim_1 d_trim_0 d_trimh d_dacp_hi_8 d_dacp_hi_7 d_dacp_hi_6 d_dacp_hi_5 d_dacp_hi_4
++ d_dacp_hi_3 d_dacp_hi_2 d_dacp_hi_1 d_dacp_hi_0 d_dacp_lo_8 d_dacp_lo_7 d_dacp_lo_6 d_dacp_lo_5
++ d_dacp_lo_4 d_dacp_lo_3 d_dacp_lo_2 d_dacp_lo_1 d_dacp_lo_0 d_dacn_hi_7 d_dacn_hi_6 d_dacn_hi_5
++ d_dacn_hi_4 d_dacn_hi_3 d_dacn_hi_2 d_dacn_hi_1 d_dacn_hi_0 d_dacn_lo_7 d_dacn_lo_6 d_dacn_lo_5
++ d_dacn_lo_4 d_dacn_lo_3 d_dacn_lo_2 d_dacn_lo_1 d_dacn_lo_0 d_dout_9 d_dout_8 d_dout_7 d_dout_6
++ d_dout_5 d_dout_4 d_dout_3 d_dout_2 d_dout_1 d_dout_0 d_dvalid d_trim_out_6 d_trim_out_5
++ d_trim_out_4 d_trim_out_3 d_trim_out_2 d_trim_out_1 d_trim_out_0 d_trim_done] null controller
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"]
+aout [d_sample d_top_short d_comp_en d_trim_6 d_trim_5 d_trim_4 d_trim_3 d_trim_2 d_trim_1 d_trim_0
++ d_trimh d_dacp_hi_8 d_dacp_hi_7 d_dacp_hi_6 d_dacp_hi_5 d_dacp_hi_4 d_dacp_hi_3 d_dacp_hi_2
++ d_dacp_hi_1 d_dacp_hi_0 d_dacp_lo_8 d_dacp_lo_7 d_dacp_lo_6 d_dacp_lo_5 d_dacp_lo_4 d_dacp_lo_3
++ d_dacp_lo_2 d_dacp_lo_1 d_dacp_lo_0 d_dacn_hi_7 d_dacn_hi_6 d_dacn_hi_5 d_dacn_hi_4 d_dacn_hi_3
++ d_dacn_hi_2 d_dacn_hi_1 d_dacn_hi_0 d_dacn_lo_7 d_dacn_lo_6 d_dacn_lo_5 d_dacn_lo_4 d_dacn_lo_3
++ d_dacn_lo_2 d_dacn_lo_1 d_dacn_lo_0 d_dout_9 d_dout_8 d_dout_7 d_dout_6 d_dout_5 d_dout_4 d_dout_3
++ d_dout_2 d_dout_1 d_dout_0 d_dvalid d_trim_out_6 d_trim_out_5 d_trim_out_4 d_trim_out_3
++ d_trim_out_2 d_trim_out_1 d_trim_out_0 d_trim_done] [q_sample q_top_short q_comp_en q_trim_6
++ q_trim_5 q_trim_4 q_trim_3 q_trim_2 q_trim_1 q_trim_0 q_trimh q_dacp_hi_8 q_dacp_hi_7 q_dacp_hi_6
++ q_dacp_hi_5 q_dacp_hi_4 q_dacp_hi_3 q_dacp_hi_2 q_dacp_hi_1 q_dacp_hi_0 q_dacp_lo_8 q_dacp_lo_7
++ q_dacp_lo_6 q_dacp_lo_5 q_dacp_lo_4 q_dacp_lo_3 q_dacp_lo_2 q_dacp_lo_1 q_dacp_lo_0 q_dacn_hi_7
++ q_dacn_hi_6 q_dacn_hi_5 q_dacn_hi_4 q_dacn_hi_3 q_dacn_hi_2 q_dacn_hi_1 q_dacn_hi_0 q_dacn_lo_7
++ q_dacn_lo_6 q_dacn_lo_5 q_dacn_lo_4 q_dacn_lo_3 q_dacn_lo_2 q_dacn_lo_1 q_dacn_lo_0 dout_9 dout_8
++ dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 dvalid trim_out_6 trim_out_5 trim_out_4
++ trim_out_3 trim_out_2 trim_out_1 trim_out_0 trim_done] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={dvdd} out_undef=0 t_rise=50p t_fall=50p)
+* output drive of a small standard cell
+rdrv_sample q_sample sample 500
+rdrv_top_short q_top_short top_short 500
+rdrv_comp_en q_comp_en comp_en 500
+rdrv_trim_6 q_trim_6 trim_6 500
+rdrv_trim_5 q_trim_5 trim_5 500
+rdrv_trim_4 q_trim_4 trim_4 500
+rdrv_trim_3 q_trim_3 trim_3 500
+rdrv_trim_2 q_trim_2 trim_2 500
+rdrv_trim_1 q_trim_1 trim_1 500
+rdrv_trim_0 q_trim_0 trim_0 500
+rdrv_trimh q_trimh trimh 500
+rdrv_dacp_hi_8 q_dacp_hi_8 dacp_hi_8 500
+rdrv_dacp_hi_7 q_dacp_hi_7 dacp_hi_7 500
+rdrv_dacp_hi_6 q_dacp_hi_6 dacp_hi_6 500
+rdrv_dacp_hi_5 q_dacp_hi_5 dacp_hi_5 500
+rdrv_dacp_hi_4 q_dacp_hi_4 dacp_hi_4 500
+rdrv_dacp_hi_3 q_dacp_hi_3 dacp_hi_3 500
+rdrv_dacp_hi_2 q_dacp_hi_2 dacp_hi_2 500
+rdrv_dacp_hi_1 q_dacp_hi_1 dacp_hi_1 500
+rdrv_dacp_hi_0 q_dacp_hi_0 dacp_hi_0 500
+rdrv_dacp_lo_8 q_dacp_lo_8 dacp_lo_8 500
+rdrv_dacp_lo_7 q_dacp_lo_7 dacp_lo_7 500
+rdrv_dacp_lo_6 q_dacp_lo_6 dacp_lo_6 500
+rdrv_dacp_lo_5 q_dacp_lo_5 dacp_lo_5 500
+rdrv_dacp_lo_4 q_dacp_lo_4 dacp_lo_4 500
+rdrv_dacp_lo_3 q_dacp_lo_3 dacp_lo_3 500
+rdrv_dacp_lo_2 q_dacp_lo_2 dacp_lo_2 500
+rdrv_dacp_lo_1 q_dacp_lo_1 dacp_lo_1 500
+rdrv_dacp_lo_0 q_dacp_lo_0 dacp_lo_0 500
+rdrv_dacn_hi_7 q_dacn_hi_7 dacn_hi_7 500
+rdrv_dacn_hi_6 q_dacn_hi_6 dacn_hi_6 500
+rdrv_dacn_hi_5 q_dacn_hi_5 dacn_hi_5 500
+rdrv_dacn_hi_4 q_dacn_hi_4 dacn_hi_4 500
+rdrv_dacn_hi_3 q_dacn_hi_3 dacn_hi_3 500
+rdrv_dacn_hi_2 q_dacn_hi_2 dacn_hi_2 500
+rdrv_dacn_hi_1 q_dacn_hi_1 dacn_hi_1 500
+rdrv_dacn_hi_0 q_dacn_hi_0 dacn_hi_0 500
+rdrv_dacn_lo_7 q_dacn_lo_7 dacn_lo_7 500
+rdrv_dacn_lo_6 q_dacn_lo_6 dacn_lo_6 500
+rdrv_dacn_lo_5 q_dacn_lo_5 dacn_lo_5 500
+rdrv_dacn_lo_4 q_dacn_lo_4 dacn_lo_4 500
+rdrv_dacn_lo_3 q_dacn_lo_3 dacn_lo_3 500
+rdrv_dacn_lo_2 q_dacn_lo_2 dacn_lo_2 500
+rdrv_dacn_lo_1 q_dacn_lo_1 dacn_lo_1 500
+rdrv_dacn_lo_0 q_dacn_lo_0 dacn_lo_0 500
+
+* code as a voltage, for reading only
+bcode code 0 v = (v(dout_9) > dvdd/2)*512 + (v(dout_8) > dvdd/2)*256 + (v(dout_7) > dvdd/2)*128
++ + (v(dout_6) > dvdd/2)*64 + (v(dout_5) > dvdd/2)*32 + (v(dout_4) > dvdd/2)*16 + (v(dout_3) > dvdd/2)*8
++ + (v(dout_2) > dvdd/2)*4 + (v(dout_1) > dvdd/2)*2 + (v(dout_0) > dvdd/2)
+
+.options method=gear
+.save v(code) v(rst_n) v(trim_done)
+.tran 50p {tread0 + 15*tconv + tper}
+
+.control
+run
+meas tran t_release when v(rst_n)=$&half rise=1
+meas tran t_done when v(trim_done)=$&half rise=1
+let trim_cycles = (t_done - t_release)/tper
+print trim_cycles
+let k = 0
+while k < 16
+  let t = tread0 + k*tconv
+  let volts = vlo + k*dv
+  meas tran code find v(code) at=$&t
+  echo "conversion $&k $&volts $&code"
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,84 @@
+#!/usr/bin/env tclsh
+# Writes the synthesised controller as a SPICE subcircuit of the kit's cells.
+# Usage: tclsh scripts/gates2spice.tcl NETLIST.json CELLS.spice OUT.spice
+package require json
+
+lassign $argv json_file cells_file out_file
+if {$out_file eq ""} {
+    puts stderr "usage: gates2spice.tcl NETLIST.json CELLS.spice OUT.spice"
+    exit 2
+}
+
+# subcircuit pin order of the kit's cells
+set pins [dict create]
+set fh [open $cells_file]
+while {[gets $fh line] >= 0} {
+    if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell rest]} {
+        dict set pins $cell [regexp -all -inline {\S+} $rest]
+    }
+}
+close $fh
+
+set fh [open $json_file]
+set netlist [json::json2dict [read $fh]]
+close $fh
+set module [dict get $netlist modules sar_ctrl]
+
+# net names: ports keep theirs, with bus bits as NAME_INDEX
+set names [dict create]
+set port_list {}
+dict for {port info} [dict get $module ports] {
+    set bits [dict get $info bits]
+    set width [llength $bits]
+    for {set i 0} {$i < $width} {incr i} {
+        set name [expr {$width > 1 ? "${port}_$i" : $port}]
+        set bit [lindex $bits $i]
+        if {[dict exists $names $bit]} {
+            error "ports [dict get $names $bit] and $name share one net"
+        }
+        dict set names $bit $name
+    }
+    # listed MSB first, as the decks expect
+    for {set i [expr {$width - 1}]} {$i >= 0} {incr i -1} {
+        lappend port_list [expr {$width > 1 ? "${port}_$i" : $port}]
+    }
+}
+
+proc net_name {bit} {
+    global names
+    if {$bit in {0 1 x z}} {
+        error "constant net '$bit' left in the netlist"
+    }
+    if {[dict exists $names $bit]} {return [dict get $names $bit]}
+    return "n$bit"
+}
+
+set supplies {VGND vss VNB vss VPWR dvdd VPB dvdd}
+set out [open $out_file w]
+puts $out "* sar_ctrl on sky130_fd_sc_hd cells, written by scripts/gates2spice.tcl from the Yosys netlist"
+puts $out ".subckt sar_ctrl_gates dvdd vss [join $port_list]"
+set count 0
+dict for {instance info} [dict get $module cells] {
+    set type [dict get $info type]
+    if {![dict exists $pins $type]} {
+        error "cell $type has no subcircuit in $cells_file"
+    }
+    set connections [dict get $info connections]
+    set nets {}
+    foreach pin [dict get $pins $type] {
+        if {[dict exists $supplies $pin]} {
+            lappend nets [dict get $supplies $pin]
+        } elseif {[dict exists $connections $pin]} {
+            lappend nets [net_name [lindex [dict get $connections $pin] 0]]
+        } elseif {$pin in {X Y Q Q_N HI LO}} {
+            # an unused output, such as the spare half of a tie cell
+            lappend nets "open_${count}_$pin"
+        } else {
+            error "pin $pin of $instance ($type) is not connected"
+        }
+    }
+    puts $out "X[incr count] [join $nets] $type"
+}
+puts $out ".ends sar_ctrl_gates"
+close $out
+puts "gates2spice: $count cells"

@@ -1,0 +1,20 @@
+# Synthesis of sar_ctrl to sky130_fd_sc_hd, for the transistor-level bench
+yosys -import
+
+set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set out $::env(SYNTH_OUT)
+
+read_slang rtl/sar_ctrl.sv
+synth -top sar_ctrl -flatten
+dfflibmap -liberty $lib -dont_use sky130_fd_sc_hd__lpflow_*
+abc -liberty $lib -dont_use sky130_fd_sc_hd__lpflow_*
+opt_clean -purge
+hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+setundef -zero
+opt_clean -purge
+
+# outputs that synthesis merged get a buffer each
+insbuf -buf sky130_fd_sc_hd__buf_2 A X
+stat -liberty $lib
+write_json $out/sar_ctrl.json
+write_verilog -noattr $out/sar_ctrl.v
