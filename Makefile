@@ -13,11 +13,11 @@ RTL := rtl/sar_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views netlists rtl synth convert test unit signoff pending clean
+.PHONY: all views netlists rtl synth stimulus convert test unit signoff pending clean
 
 all: views convert
 
-views: netlists rtl synth
+views: netlists rtl synth stimulus
 
 netlists: $(NETLISTS)
 
@@ -42,6 +42,11 @@ build/synth/sar_ctrl.json: $(RTL) scripts/synth.tcl
 
 build/synth/sar_ctrl_gates.spice: build/synth/sar_ctrl.json scripts/gates2spice.tcl
 	$(TCLSH) scripts/gates2spice.tcl $< $(HD_SPICE) $@
+
+stimulus: build/benches/ripple_sequence.txt
+
+build/benches/ripple_sequence.txt: scripts/ripple_stimulus.tcl
+	$(TCLSH) scripts/ripple_stimulus.tcl build/benches
 
 # typical whole-ADC conversion, printing its codes
 convert: views

@@ -177,7 +177,7 @@ bcode code 0 v = (v(dout_9) > dvdd/2)*512 + (v(dout_8) > dvdd/2)*256 + (v(dout_7
 + + (v(dout_6) > dvdd/2)*64 + (v(dout_5) > dvdd/2)*32 + (v(dout_4) > dvdd/2)*16 + (v(dout_3) > dvdd/2)*8
 + + (v(dout_2) > dvdd/2)*4 + (v(dout_1) > dvdd/2)*2 + (v(dout_0) > dvdd/2)
 
-.options method=gear
+.options method=gear klu
 .save v(code) v(rst_n) v(trim_done)
 .tran 50p {tread0 + 15*tconv + tper}
 
@@ -191,8 +191,8 @@ let k = 0
 while k < 16
   let t = tread0 + k*tconv
   let volts = vlo + k*dv
-  meas tran code find v(code) at=$&t
-  echo "conversion $&k $&volts $&code"
+  meas tran code_value find v(code) at=$&t
+  echo "conversion $&k $&volts $&code_value"
   let k = k + 1
 end
 .endc

@@ -42,24 +42,24 @@ Cout out 0 10f
 set num_threads=1
 save out
 
-* Trip point of each code by bisection of the differential input. The ends and the
-* mid code are searched over +/-80 mV, the others over +/-2.56 mV about the line
-* through them; both windows end at a 10 uV bracket.
-foreach c 64 0 127 63 1 126 15 16 31 32 95 96
+* Trip point of each code by bisection of inp - inn, two decisions a run. The mid
+* code and the ends are searched over +/-80 mV, the others over +/-5 mV about the
+* line through the ends; both end on a 10 uV bracket.
+foreach c 64 0 127 63 1 126 15 16 31 32 47 48 79 80 95 96 111 112
   let code = $c
-  let bits = code
-  let b6 = floor(bits/64)
-  let bits = bits - 64*b6
-  let b5 = floor(bits/32)
-  let bits = bits - 32*b5
-  let b4 = floor(bits/16)
-  let bits = bits - 16*b4
-  let b3 = floor(bits/8)
-  let bits = bits - 8*b3
-  let b2 = floor(bits/4)
-  let bits = bits - 4*b2
-  let b1 = floor(bits/2)
-  let b0 = bits - 2*b1
+  let rest = code
+  let b6 = floor(rest/64)
+  let rest = rest - 64*b6
+  let b5 = floor(rest/32)
+  let rest = rest - 32*b5
+  let b4 = floor(rest/16)
+  let rest = rest - 16*b4
+  let b3 = floor(rest/8)
+  let rest = rest - 8*b3
+  let b2 = floor(rest/4)
+  let rest = rest - 4*b2
+  let b1 = floor(rest/2)
+  let b0 = rest - 2*b1
   let v6 = b6*vsupply
   let v5 = b5*vsupply
   let v4 = b4*vsupply
@@ -76,12 +76,12 @@ foreach c 64 0 127 63 1 126 15 16 31 32 95 96
   alter vt0 dc = $&v0
 
   if (code = 64) | (code = 0) | (code = 127)
-    let lo = -0.08
-    let hi = 0.08
+    let lo = -80m
+    let hi = 80m
   else
     let guess = $trip_64 + (code - 64)*($trip_127 - $trip_0)/127
-    let lo = guess - 2.56m
-    let hi = guess + 2.56m
+    let lo = guess - 5.12m
+    let hi = guess + 5.12m
   end
   set lo = "$&lo"
   set hi = "$&hi"
@@ -95,8 +95,8 @@ foreach c 64 0 127 63 1 126 15 16 31 32 95 96
     alter vinn dc = $&vn
     tran 20p 12n
     let last = length(v(out)) - 1
-    let vo = v(out)[last]
-    if vo > vsupply/2
+    let decision = v(out)[last]
+    if decision > vsupply/2
       set hi = "$&mid"
     else
       set lo = "$&mid"
@@ -109,7 +109,7 @@ foreach c 64 0 127 63 1 126 15 16 31 32 95 96
   echo "trip point of code $c: $&trip V"
 end
 
-* range about the mid code, mean step and the worst step at the carries
+* Range about the mid code, mean step, worst step at the carries
 let down = abs($trip_0 - $trip_64)
 let up = abs($trip_127 - $trip_64)
 let range_mv = 1e3*down
@@ -118,13 +118,16 @@ if up < down
 end
 let step = ($trip_127 - $trip_0)/127
 let step_uv = 1e6*abs(step)
-let dnl = vector(6)
+let dnl = vector(9)
 let dnl[0] = $trip_1 - $trip_0 - step
 let dnl[1] = $trip_16 - $trip_15 - step
 let dnl[2] = $trip_32 - $trip_31 - step
-let dnl[3] = $trip_64 - $trip_63 - step
-let dnl[4] = $trip_96 - $trip_95 - step
-let dnl[5] = $trip_127 - $trip_126 - step
+let dnl[3] = $trip_48 - $trip_47 - step
+let dnl[4] = $trip_64 - $trip_63 - step
+let dnl[5] = $trip_80 - $trip_79 - step
+let dnl[6] = $trip_96 - $trip_95 - step
+let dnl[7] = $trip_112 - $trip_111 - step
+let dnl[8] = $trip_127 - $trip_126 - step
 let dnl_uv = 1e6*vecmax(abs(dnl))
 print range_mv
 print step_uv

@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {tops_on = sample or top_short} -440 -890 0 0 0.2 0.2 {}
-T {drives both top_reset cells} 60 -850 0 0 0.2 0.2 {}
+T {tops_int follows sample; the NOR keeps its second input
+grounded so the edge timing stays as sized} -440 -900 0 0 0.2 0.2 {}
+T {tops_int, start of the ordered chain} 60 -850 0 0 0.2 0.2 {}
 T {rail_on sensed at the output, so boot_on rises 150 ps after
 rail_on has fallen} 1160 -900 0 0 0.2 0.2 {}
-T {boot_on falls 150 ps after tops_on and
+T {boot_on falls 150 ps after tops_int and
 waits for rail_on to fall} -440 -490 0 0 0.2 0.2 {}
 T {drives both bootswitches} 60 -450 0 0 0.2 0.2 {}
 T {rail_on rises 150 ps after boot_on
@@ -29,7 +30,7 @@ C {lab_pin.sym} -380 -770 0 0 {name=l3 lab=Mtsn_m}
 C {lab_pin.sym} -380 -800 0 0 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -700 0 0 {name=Mtsnpb L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -730 0 0 {name=l5 lab=Mtsn_m}
-C {lab_pin.sym} -420 -700 0 0 {name=l6 lab=top_short}
+C {lab_pin.sym} -420 -700 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} -380 -670 0 0 {name=l7 lab=tops_b}
 C {lab_pin.sym} -380 -700 0 0 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -600 0 0 {name=Mtsnna L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -39,27 +40,27 @@ C {lab_pin.sym} -380 -570 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} -380 -600 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -600 0 0 {name=Mtsnnb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -630 0 0 {name=l13 lab=tops_b}
-C {lab_pin.sym} -220 -600 0 0 {name=l14 lab=top_short}
+C {lab_pin.sym} -220 -600 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} -180 -570 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -180 -600 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=Mtsp L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 -800 0 0 {name=l18 lab=tops_b}
-C {lab_pin.sym} 20 -770 0 0 {name=l19 lab=tops_on}
+C {lab_pin.sym} 20 -770 0 0 {name=l19 lab=tops_int}
 C {lab_pin.sym} 20 -800 0 0 {name=l20 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=Mtsn L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -730 0 0 {name=l21 lab=tops_on}
+C {lab_pin.sym} 20 -730 0 0 {name=l21 lab=tops_int}
 C {lab_pin.sym} -20 -700 0 0 {name=l22 lab=tops_b}
 C {lab_pin.sym} 20 -670 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 20 -700 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=Md1p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -830 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 380 -800 0 0 {name=l26 lab=tops_on}
+C {lab_pin.sym} 380 -800 0 0 {name=l26 lab=tops_int}
 C {lab_pin.sym} 420 -770 0 0 {name=l27 lab=d1}
 C {lab_pin.sym} 420 -800 0 0 {name=l28 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=Md1n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -730 0 0 {name=l29 lab=d1}
-C {lab_pin.sym} 380 -700 0 0 {name=l30 lab=tops_on}
+C {lab_pin.sym} 380 -700 0 0 {name=l30 lab=tops_int}
 C {lab_pin.sym} 420 -670 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 420 -700 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -800 0 0 {name=Md2p L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -192,3 +193,38 @@ C {lab_pin.sym} 20 70 0 0 {name=l133 lab=rail_on}
 C {lab_pin.sym} -20 100 0 0 {name=l134 lab=rail_b}
 C {lab_pin.sym} 20 130 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l136 lab=vss}
+T {top_short joins only here, so during the trim the rails stay on
+vcm and the bootswitches stay open; the NAND sits at the level of
+tops_int, so tops_on keeps its lead over boot_on} -420 -1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -1100 0 0 {name=Mtsip L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -1130 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} -420 -1100 0 0 {name=l202 lab=top_short}
+C {lab_pin.sym} -380 -1070 0 0 {name=l203 lab=top_short_b}
+C {lab_pin.sym} -380 -1100 0 0 {name=l204 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -1000 0 0 {name=Mtsin L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -1030 0 0 {name=l205 lab=top_short_b}
+C {lab_pin.sym} -420 -1000 0 0 {name=l206 lab=top_short}
+C {lab_pin.sym} -380 -970 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} -380 -1000 0 0 {name=l208 lab=vss}
+T {NAND as strong as the old output inverter,
+drives both top_reset cells} 60 -1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1100 0 0 {name=Mtopa L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -1130 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} -20 -1100 0 0 {name=l210 lab=tops_b}
+C {lab_pin.sym} 20 -1070 0 0 {name=l211 lab=tops_on}
+C {lab_pin.sym} 20 -1100 0 0 {name=l212 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1100 0 0 {name=Mtopb L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -1130 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} 180 -1100 0 0 {name=l214 lab=top_short_b}
+C {lab_pin.sym} 220 -1070 0 0 {name=l215 lab=tops_on}
+C {lab_pin.sym} 220 -1100 0 0 {name=l216 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=Mtona L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -1030 0 0 {name=l217 lab=tops_on}
+C {lab_pin.sym} -20 -1000 0 0 {name=l218 lab=tops_b}
+C {lab_pin.sym} 20 -970 0 0 {name=l219 lab=Mton_m}
+C {lab_pin.sym} 20 -1000 0 0 {name=l220 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -900 0 0 {name=Mtonb L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -930 0 0 {name=l221 lab=Mton_m}
+C {lab_pin.sym} -20 -900 0 0 {name=l222 lab=top_short_b}
+C {lab_pin.sym} 20 -870 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} 20 -900 0 0 {name=l224 lab=vss}

@@ -1,0 +1,247 @@
+guelder-sar reference ripple: a fixed SAR sequence, against references held at each sampling instant
+
+.param tper=7.8125n
+.include $ROOT/build/benches/ripple_stimulus.spice
+.csparam tper={tper}
+.csparam first_clock={first_clock}
+.csparam conversions={conversions}
+.csparam half={vdd/2}
+
+* supplies, clock, references at high impedance
+vsupply vdd 0 {vdd}
+vss vss 0 0
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {tper/2-100p} {tper})
+rclk clk_src clk 50
+vref900 ref900_src 0 0.9
+vref600 ref600_src 0 0.6
+vref300 ref300_src 0 0.3
+rref900 ref900_src ref900 100k
+rref600 ref600_src ref600 100k
+rref300 ref300_src ref300 100k
+rinp inp_src vinp 100
+rinn inn_src vinn 100
+
+.include cells/refbuf.spice
+.include cells/cdac.spice
+.include cells/sar_comp.spice
+
+xref vdd vss ref900 ref600 ref300 vrefp_buf vcm_buf vrefn_buf refbuf
+
+* The second run swaps the buffers for sources held at the first run's
+* values at each sampling instant.
+rbuf_p vrefp_buf vrefp 1m
+rbuf_c vcm_buf vcm 1m
+rbuf_n vrefn_buf vrefn 1m
+rhold_p hold_p vrefp 1g
+rhold_c hold_c vcm 1g
+rhold_n hold_n vrefn 1g
+vhold_p hold_p 0 pwl(0 0.9 1u 0.9)
+vhold_c hold_c 0 pwl(0 0.6 1u 0.6)
+vhold_n hold_n 0 pwl(0 0.3 1u 0.3)
+
+xdac vdd vss vinp vinn vcm vrefp vrefn sample top_short dacp_hi_8 dacp_hi_7 dacp_hi_6 dacp_hi_5
++ dacp_hi_4 dacp_hi_3 dacp_hi_2 dacp_hi_1 dacp_hi_0 dacp_lo_8 dacp_lo_7 dacp_lo_6 dacp_lo_5
++ dacp_lo_4 dacp_lo_3 dacp_lo_2 dacp_lo_1 dacp_lo_0 dacn_hi_7 dacn_hi_6 dacn_hi_5 dacn_hi_4
++ dacn_hi_3 dacn_hi_2 dacn_hi_1 dacn_hi_0 dacn_lo_7 dacn_lo_6 dacn_lo_5 dacn_lo_4 dacn_lo_3
++ dacn_lo_2 dacn_lo_1 dacn_lo_0 topp topn cdac
+
+* comparator as the DAC's load, at its balanced trim code
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+xcmp vdd vss clk comp_en topn topp trim_high trim_low trim_low trim_low trim_low trim_low trim_low trim_low
++ comp sar_comp
+
+* the SAR sequence from bench sources, through the controller's output drive
+asequence [d_sample d_top_short d_comp_en d_dacp_hi_8 d_dacp_hi_7 d_dacp_hi_6 d_dacp_hi_5
++ d_dacp_hi_4 d_dacp_hi_3 d_dacp_hi_2 d_dacp_hi_1 d_dacp_hi_0 d_dacp_lo_8 d_dacp_lo_7 d_dacp_lo_6
++ d_dacp_lo_5 d_dacp_lo_4 d_dacp_lo_3 d_dacp_lo_2 d_dacp_lo_1 d_dacp_lo_0 d_dacn_hi_7 d_dacn_hi_6
++ d_dacn_hi_5 d_dacn_hi_4 d_dacn_hi_3 d_dacn_hi_2 d_dacn_hi_1 d_dacn_hi_0 d_dacn_lo_7 d_dacn_lo_6
++ d_dacn_lo_5 d_dacn_lo_4 d_dacn_lo_3 d_dacn_lo_2 d_dacn_lo_1 d_dacn_lo_0] sequence
+.model sequence d_source(input_file="$ROOT/build/benches/ripple_sequence.txt")
+aout [d_sample d_top_short d_comp_en d_dacp_hi_8 d_dacp_hi_7 d_dacp_hi_6 d_dacp_hi_5 d_dacp_hi_4
++ d_dacp_hi_3 d_dacp_hi_2 d_dacp_hi_1 d_dacp_hi_0 d_dacp_lo_8 d_dacp_lo_7 d_dacp_lo_6 d_dacp_lo_5
++ d_dacp_lo_4 d_dacp_lo_3 d_dacp_lo_2 d_dacp_lo_1 d_dacp_lo_0 d_dacn_hi_7 d_dacn_hi_6 d_dacn_hi_5
++ d_dacn_hi_4 d_dacn_hi_3 d_dacn_hi_2 d_dacn_hi_1 d_dacn_hi_0 d_dacn_lo_7 d_dacn_lo_6 d_dacn_lo_5
++ d_dacn_lo_4 d_dacn_lo_3 d_dacn_lo_2 d_dacn_lo_1 d_dacn_lo_0] [q_sample q_top_short q_comp_en
++ q_dacp_hi_8 q_dacp_hi_7 q_dacp_hi_6 q_dacp_hi_5 q_dacp_hi_4 q_dacp_hi_3 q_dacp_hi_2 q_dacp_hi_1
++ q_dacp_hi_0 q_dacp_lo_8 q_dacp_lo_7 q_dacp_lo_6 q_dacp_lo_5 q_dacp_lo_4 q_dacp_lo_3 q_dacp_lo_2
++ q_dacp_lo_1 q_dacp_lo_0 q_dacn_hi_7 q_dacn_hi_6 q_dacn_hi_5 q_dacn_hi_4 q_dacn_hi_3 q_dacn_hi_2
++ q_dacn_hi_1 q_dacn_hi_0 q_dacn_lo_7 q_dacn_lo_6 q_dacn_lo_5 q_dacn_lo_4 q_dacn_lo_3 q_dacn_lo_2
++ q_dacn_lo_1 q_dacn_lo_0] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
+rdrv_sample q_sample sample 500
+rdrv_top_short q_top_short top_short 500
+rdrv_comp_en q_comp_en comp_en 500
+rdrv_dacp_hi_8 q_dacp_hi_8 dacp_hi_8 500
+rdrv_dacp_hi_7 q_dacp_hi_7 dacp_hi_7 500
+rdrv_dacp_hi_6 q_dacp_hi_6 dacp_hi_6 500
+rdrv_dacp_hi_5 q_dacp_hi_5 dacp_hi_5 500
+rdrv_dacp_hi_4 q_dacp_hi_4 dacp_hi_4 500
+rdrv_dacp_hi_3 q_dacp_hi_3 dacp_hi_3 500
+rdrv_dacp_hi_2 q_dacp_hi_2 dacp_hi_2 500
+rdrv_dacp_hi_1 q_dacp_hi_1 dacp_hi_1 500
+rdrv_dacp_hi_0 q_dacp_hi_0 dacp_hi_0 500
+rdrv_dacp_lo_8 q_dacp_lo_8 dacp_lo_8 500
+rdrv_dacp_lo_7 q_dacp_lo_7 dacp_lo_7 500
+rdrv_dacp_lo_6 q_dacp_lo_6 dacp_lo_6 500
+rdrv_dacp_lo_5 q_dacp_lo_5 dacp_lo_5 500
+rdrv_dacp_lo_4 q_dacp_lo_4 dacp_lo_4 500
+rdrv_dacp_lo_3 q_dacp_lo_3 dacp_lo_3 500
+rdrv_dacp_lo_2 q_dacp_lo_2 dacp_lo_2 500
+rdrv_dacp_lo_1 q_dacp_lo_1 dacp_lo_1 500
+rdrv_dacp_lo_0 q_dacp_lo_0 dacp_lo_0 500
+rdrv_dacn_hi_7 q_dacn_hi_7 dacn_hi_7 500
+rdrv_dacn_hi_6 q_dacn_hi_6 dacn_hi_6 500
+rdrv_dacn_hi_5 q_dacn_hi_5 dacn_hi_5 500
+rdrv_dacn_hi_4 q_dacn_hi_4 dacn_hi_4 500
+rdrv_dacn_hi_3 q_dacn_hi_3 dacn_hi_3 500
+rdrv_dacn_hi_2 q_dacn_hi_2 dacn_hi_2 500
+rdrv_dacn_hi_1 q_dacn_hi_1 dacn_hi_1 500
+rdrv_dacn_hi_0 q_dacn_hi_0 dacn_hi_0 500
+rdrv_dacn_lo_7 q_dacn_lo_7 dacn_lo_7 500
+rdrv_dacn_lo_6 q_dacn_lo_6 dacn_lo_6 500
+rdrv_dacn_lo_5 q_dacn_lo_5 dacn_lo_5 500
+rdrv_dacn_lo_4 q_dacn_lo_4 dacn_lo_4 500
+rdrv_dacn_lo_3 q_dacn_lo_3 dacn_lo_3 500
+rdrv_dacn_lo_2 q_dacn_lo_2 dacn_lo_2 500
+rdrv_dacn_lo_1 q_dacn_lo_1 dacn_lo_1 500
+rdrv_dacn_lo_0 q_dacn_lo_0 dacn_lo_0 500
+
+.options method=gear klu
+.save v(topp) v(topn) v(vrefp) v(vcm) v(vrefn) v(dacp_hi_7)
+.tran 20p {(first_clock + 16*conversions + 1)*tper}
+
+.control
+run
+let top_wave = v(topn) - v(topp)
+
+* references at each sampling instant
+let held_p = vector(conversions)
+let held_c = vector(conversions)
+let held_n = vector(conversions)
+let j = 0
+while j < conversions
+  let t = 1.05e-9 + (first_clock + 16*j + 5.5)*tper + 0.3e-9
+  meas tran value find v(vrefp) at=$&t
+  let held_p[j] = value
+  meas tran value find v(vcm) at=$&t
+  let held_c[j] = value
+  meas tran value find v(vrefn) at=$&t
+  let held_n[j] = value
+  let j = j + 1
+end
+
+* top-plate difference at the decisions of conversions 2 and 3 (the
+* mid-scale pair) and of 5 (code 160 after code 0)
+let pairs = vector(3)
+let pairs[0] = 2
+let pairs[1] = 3
+let pairs[2] = 5
+let first = vector(30)
+let m = 0
+while m < 3
+  let start = first_clock + 16*pairs[m]
+  let i = 1
+  while i <= 10
+    let t = 1.05e-9 + (start + 5 + i)*tper
+    meas tran value find top_wave at=$&t
+    let first[10*m + i - 1] = value
+    let i = i + 1
+  end
+  let m = m + 1
+end
+
+
+* second run, references held
+alter rbuf_p = 1g
+alter rbuf_c = 1g
+alter rbuf_n = 1g
+alter rhold_p = 1m
+alter rhold_c = 1m
+alter rhold_n = 1m
+let t_move1 = 1.05e-9 + (first_clock + 16*1 - 0.5)*tper
+let t_step1 = t_move1 + 1e-9
+let t_move2 = 1.05e-9 + (first_clock + 16*2 - 0.5)*tper
+let t_step2 = t_move2 + 1e-9
+let t_move3 = 1.05e-9 + (first_clock + 16*3 - 0.5)*tper
+let t_step3 = t_move3 + 1e-9
+let t_move4 = 1.05e-9 + (first_clock + 16*4 - 0.5)*tper
+let t_step4 = t_move4 + 1e-9
+let t_move5 = 1.05e-9 + (first_clock + 16*5 - 0.5)*tper
+let t_step5 = t_move5 + 1e-9
+let held_p0 = held_p[0]
+let held_p1 = held_p[1]
+let held_p2 = held_p[2]
+let held_p3 = held_p[3]
+let held_p4 = held_p[4]
+let held_p5 = held_p[5]
+alter @vhold_p[pwl] = [ 0 $&held_p0 $&t_move1 $&held_p0 $&t_step1 $&held_p1 $&t_move2 $&held_p1 $&t_step2 $&held_p2 $&t_move3 $&held_p2 $&t_step3 $&held_p3 $&t_move4 $&held_p3 $&t_step4 $&held_p4 $&t_move5 $&held_p4 $&t_step5 $&held_p5 ]
+let held_c0 = held_c[0]
+let held_c1 = held_c[1]
+let held_c2 = held_c[2]
+let held_c3 = held_c[3]
+let held_c4 = held_c[4]
+let held_c5 = held_c[5]
+alter @vhold_c[pwl] = [ 0 $&held_c0 $&t_move1 $&held_c0 $&t_step1 $&held_c1 $&t_move2 $&held_c1 $&t_step2 $&held_c2 $&t_move3 $&held_c2 $&t_step3 $&held_c3 $&t_move4 $&held_c3 $&t_step4 $&held_c4 $&t_move5 $&held_c4 $&t_step5 $&held_c5 ]
+let held_n0 = held_n[0]
+let held_n1 = held_n[1]
+let held_n2 = held_n[2]
+let held_n3 = held_n[3]
+let held_n4 = held_n[4]
+let held_n5 = held_n[5]
+alter @vhold_n[pwl] = [ 0 $&held_n0 $&t_move1 $&held_n0 $&t_step1 $&held_n1 $&t_move2 $&held_n1 $&t_step2 $&held_n2 $&t_move3 $&held_n2 $&t_step3 $&held_n3 $&t_move4 $&held_n3 $&t_step4 $&held_n4 $&t_move5 $&held_n4 $&t_step5 $&held_n5 ]
+let t_end = (first_clock + 16*conversions + 1)*tper
+tran 20p $&t_end
+let top_wave = v(topn) - v(topp)
+
+* the first run's vectors stay in its plot, tran1
+let m = 0
+let ripple_uv = 0
+let ripple_worst_uv = 0
+while m < 3
+  let start = tran1.first_clock + 16*tran1.pairs[m]
+  let i = 1
+  while i <= 10
+    let t = 1.05e-9 + (start + 5 + i)*tran1.tper
+    meas tran value find top_wave at=$&t
+    let error_uv = abs(tran1.first[10*m + i - 1] - value)*1e6
+    if m < 2
+      if error_uv > ripple_uv
+        let ripple_uv = error_uv
+      end
+    else
+      if error_uv > ripple_worst_uv
+        let ripple_worst_uv = error_uv
+      end
+    end
+    let i = i + 1
+  end
+  let m = m + 1
+end
+print ripple_uv
+print ripple_worst_uv
+
+* C7 settling in conversion 3 (code 512), with the references held so that
+* their ripple does not count: from the control edge to the last exit from a
+* band of 0.1 LSB about the value at the next decision
+let start = tran1.first_clock + 16*3
+let t_from = 1.05e-9 + (start + 6.5)*tran1.tper
+let t_next = 1.05e-9 + (start + 7)*tran1.tper
+let t_before = t_from - 0.1e-9
+let half_level = tran1.half
+meas tran t_edge when v(dacp_hi_7)=$&half_level rise=1 from=$&t_from
+meas tran v_before find top_wave at=$&t_before
+meas tran v_final find top_wave at=$&t_next
+let band = 0.1*abs(v_final - v_before)/256
+let upper = v_final + band
+let lower = v_final - band
+meas tran t_upper when top_wave=$&upper cross=last from=$&t_edge to=$&t_next
+meas tran t_lower when top_wave=$&lower cross=last from=$&t_edge to=$&t_next
+let t_settled = t_upper
+if t_lower > t_upper
+  let t_settled = t_lower
+end
+let settle_ps = (t_settled - t_edge)*1e12
+print settle_ps
+.endc
+.end

@@ -1,0 +1,217 @@
+guelder-sar comparator trim: power-up search, then trip points at the kept code and at code 64
+
+.param tper=7.8125n
+.param trel=20n
+* the search ends near falling edge 46; trip-point trials start at edge 50,
+* three clocks each: top plates reset, step, decision
+.param tstart={1.05n + 50.5*tper} trials=28
+.csparam tper={tper}
+.csparam tstart={tstart}
+.csparam trials={trials}
+.csparam vddv={vdd}
+.csparam half={dvdd/2}
+
+* supplies
+vsupply vdd 0 {vdd}
+vss vss 0 0
+
+* clock and reset
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {tper/2-100p} {tper})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {trel} 0 {trel+100p} {vdd})
+rrst rst_src rst_n 50
+vlow low 0 0
+
+* vcm as the buffer delivers it, and the DAC as its top-plate capacitance
+vvcm vcm_src 0 0.6
+rvcm vcm_src vcm 10
+vbotp botp_src 0 pulse(0.6 0.6 {tstart+tper+0.5n} 100p 100p {2*tper-1n} {3*tper})
+vbotn botn_src 0 pulse(0.6 0.6 {tstart+tper+0.5n} 100p 100p {2*tper-1n} {3*tper})
+rbotp botp_src botp 50
+rbotn botn_src botn 50
+xcapp topp botp sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1 m=1
+xcapn topn botn sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1 m=1
+* estimated wire load on each top plate
+cwirep topp vss 40f
+cwiren topn vss 40f
+
+xresetp vdd vss top_short topp vcm top_reset
+xresetn vdd vss top_short topn vcm top_reset
+
+.include cells/sar_comp.spice
+xcmp vdd vss clk comp_en topn topp trim_6 trim_5 trim_4 trim_3 trim_2 trim_1 trim_0 trimh comp sar_comp
+
+* controller: Icarus through d_cosim, 50 ps bridge edges
+aclk_in [clk rst_n comp low low low low low low low low]
++ [d_clk d_rst_n d_comp d_trim_ovr d_trim_in_6 d_trim_in_5 d_trim_in_4 d_trim_in_3 d_trim_in_2 d_trim_in_1 d_trim_in_0] to_digital
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
+actrl
++ [d_clk d_rst_n d_comp d_trim_ovr d_trim_in_6 d_trim_in_5 d_trim_in_4 d_trim_in_3 d_trim_in_2 d_trim_in_1 d_trim_in_0]
++ [d_sample d_top_short d_comp_en d_trim_6 d_trim_5 d_trim_4 d_trim_3 d_trim_2 d_trim_1 d_trim_0
++ d_trimh d_dacp_hi_8 d_dacp_hi_7 d_dacp_hi_6 d_dacp_hi_5 d_dacp_hi_4 d_dacp_hi_3 d_dacp_hi_2
++ d_dacp_hi_1 d_dacp_hi_0 d_dacp_lo_8 d_dacp_lo_7 d_dacp_lo_6 d_dacp_lo_5 d_dacp_lo_4 d_dacp_lo_3
++ d_dacp_lo_2 d_dacp_lo_1 d_dacp_lo_0 d_dacn_hi_7 d_dacn_hi_6 d_dacn_hi_5 d_dacn_hi_4 d_dacn_hi_3
++ d_dacn_hi_2 d_dacn_hi_1 d_dacn_hi_0 d_dacn_lo_7 d_dacn_lo_6 d_dacn_lo_5 d_dacn_lo_4 d_dacn_lo_3
++ d_dacn_lo_2 d_dacn_lo_1 d_dacn_lo_0 d_dout_9 d_dout_8 d_dout_7 d_dout_6 d_dout_5 d_dout_4 d_dout_3
++ d_dout_2 d_dout_1 d_dout_0 d_dvalid d_trim_out_6 d_trim_out_5 d_trim_out_4 d_trim_out_3
++ d_trim_out_2 d_trim_out_1 d_trim_out_0 d_trim_done] null controller
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"]
+aout [d_top_short d_comp_en d_trim_6 d_trim_5 d_trim_4 d_trim_3 d_trim_2 d_trim_1 d_trim_0 d_trimh
++ d_trim_out_6 d_trim_out_5 d_trim_out_4 d_trim_out_3 d_trim_out_2 d_trim_out_1 d_trim_out_0
++ d_trim_done] [q_top_short q_comp_en q_trim_6 q_trim_5 q_trim_4 q_trim_3 q_trim_2 q_trim_1
++ q_trim_0 q_trimh trim_out_6 trim_out_5 trim_out_4 trim_out_3 trim_out_2 trim_out_1 trim_out_0
++ trim_done] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={dvdd} out_undef=0 t_rise=50p t_fall=50p)
+
+* The search runs from the controller. d_cosim cannot run a second
+* transient, so the trip-point trials follow in the same transient, paused
+* between trials, and bench sources take over these nodes through the
+* resistors below.
+rctrl_top_short q_top_short top_short 500
+rctrl_comp_en q_comp_en comp_en 500
+rctrl_trim_6 q_trim_6 trim_6 500
+rctrl_trim_5 q_trim_5 trim_5 500
+rctrl_trim_4 q_trim_4 trim_4 500
+rctrl_trim_3 q_trim_3 trim_3 500
+rctrl_trim_2 q_trim_2 trim_2 500
+rctrl_trim_1 q_trim_1 trim_1 500
+rctrl_trim_0 q_trim_0 trim_0 500
+rctrl_trimh q_trimh trimh 500
+rbench_top_short b_top_short top_short 1g
+rbench_comp_en b_comp_en comp_en 1g
+rbench_trim_6 b_trim_6 trim_6 1g
+rbench_trim_5 b_trim_5 trim_5 1g
+rbench_trim_4 b_trim_4 trim_4 1g
+rbench_trim_3 b_trim_3 trim_3 1g
+rbench_trim_2 b_trim_2 trim_2 1g
+rbench_trim_1 b_trim_1 trim_1 1g
+rbench_trim_0 b_trim_0 trim_0 1g
+rbench_trimh b_trimh trimh 1g
+vb_top_short b_top_short 0 pulse(0 {vdd} {tstart+0.1n} 100p 100p {tper-0.3n} {3*tper})
+vb_comp_en b_comp_en 0 pulse(0 {vdd} {tstart+tper+0.1n} 100p 100p {tper-0.3n} {3*tper})
+vb_trim_6 b_trim_6 0 0
+vb_trim_5 b_trim_5 0 0
+vb_trim_4 b_trim_4 0 0
+vb_trim_3 b_trim_3 0 0
+vb_trim_2 b_trim_2 0 0
+vb_trim_1 b_trim_1 0 0
+vb_trim_0 b_trim_0 0 0
+vb_trimh b_trimh 0 0
+
+.options method=gear klu
+.tran 20p {tstart + 3*trials*tper}
+
+.control
+let t_pause = tstart - 1e-9
+stop when time = $&t_pause
+run
+meas tran t_release when v(rst_n)=$&half rise=1
+meas tran t_done when v(trim_done)=$&half rise=1
+let trim_cycles = (t_done - t_release)/tper
+print trim_cycles
+
+* kept code, read from trim_out before the trials start
+let kept = 0
+meas tran bit_6 find v(trim_out_6) at=$&t_pause
+let kept = kept + 64*(bit_6 gt half)
+meas tran bit_5 find v(trim_out_5) at=$&t_pause
+let kept = kept + 32*(bit_5 gt half)
+meas tran bit_4 find v(trim_out_4) at=$&t_pause
+let kept = kept + 16*(bit_4 gt half)
+meas tran bit_3 find v(trim_out_3) at=$&t_pause
+let kept = kept + 8*(bit_3 gt half)
+meas tran bit_2 find v(trim_out_2) at=$&t_pause
+let kept = kept + 4*(bit_2 gt half)
+meas tran bit_1 find v(trim_out_1) at=$&t_pause
+let kept = kept + 2*(bit_1 gt half)
+meas tran bit_0 find v(trim_out_0) at=$&t_pause
+let kept = kept + 1*(bit_0 gt half)
+print kept
+
+* bench sources take over
+alter rctrl_top_short = 1g
+alter rbench_top_short = 50
+alter rctrl_comp_en = 1g
+alter rbench_comp_en = 50
+alter rctrl_trim_6 = 1g
+alter rbench_trim_6 = 50
+alter rctrl_trim_5 = 1g
+alter rbench_trim_5 = 50
+alter rctrl_trim_4 = 1g
+alter rbench_trim_4 = 50
+alter rctrl_trim_3 = 1g
+alter rbench_trim_3 = 50
+alter rctrl_trim_2 = 1g
+alter rbench_trim_2 = 50
+alter rctrl_trim_1 = 1g
+alter rbench_trim_1 = 50
+alter rctrl_trim_0 = 1g
+alter rbench_trim_0 = 50
+alter rctrl_trimh = 1g
+alter rbench_trimh = 50
+
+* trip point by a binary search of the bottom-plate step, one trial a
+* window, first at the kept code and then at code 64
+let t_step = tstart + tper + 0.5e-9
+let width = 2*tper - 1e-9
+let period = 3*tper
+let trips = vector(2)
+let trial = 0
+let c = 0
+while c < 2
+  let code = kept
+  if c > 0
+    let code = 64
+  end
+  let level = vddv*(floor(code/64) - 2*floor(code/128))
+  alter vb_trim_6 dc = $&level
+  let level = vddv*(floor(code/32) - 2*floor(code/64))
+  alter vb_trim_5 dc = $&level
+  let level = vddv*(floor(code/16) - 2*floor(code/32))
+  alter vb_trim_4 dc = $&level
+  let level = vddv*(floor(code/8) - 2*floor(code/16))
+  alter vb_trim_3 dc = $&level
+  let level = vddv*(floor(code/4) - 2*floor(code/8))
+  alter vb_trim_2 dc = $&level
+  let level = vddv*(floor(code/2) - 2*floor(code/4))
+  alter vb_trim_1 dc = $&level
+  let level = vddv*(floor(code/1) - 2*floor(code/2))
+  alter vb_trim_0 dc = $&level
+  let search_low = -0.04
+  let search_high = 0.04
+  let step = 0
+  while step < 14
+    let middle = (search_low + search_high)/2
+    let up = 0.6 + middle/2
+    let down = 0.6 - middle/2
+    alter @vbotn[pulse] = [ 0.6 $&up $&t_step 100p 100p $&width $&period ]
+    alter @vbotp[pulse] = [ 0.6 $&down $&t_step 100p 100p $&width $&period ]
+    let t_decide = tstart + (3*trial + 1.5)*tper - 50e-12
+    let t_read = tstart + 3*(trial + 1)*tper - 0.3e-9
+    stop when time = $&t_read
+    resume
+    meas tran decision find v(comp) at=$&t_read
+    let top_diff_wave = v(topn) - v(topp)
+    meas tran top_diff find top_diff_wave at=$&t_decide
+    if decision > half
+      let search_high = middle
+    else
+      let search_low = middle
+    end
+    let step = step + 1
+    let trial = trial + 1
+  end
+  let trips[c] = top_diff
+  let c = c + 1
+end
+
+if t_done > t_pause
+  echo "trim search ran into the trip-point trials"
+  quit 1
+end
+let offset_trimmed_uv = abs(trips[0])*1e6
+let offset_untrimmed_mv = abs(trips[1])*1e3
+print offset_trimmed_uv
+print offset_untrimmed_mv
+.endc
+.end

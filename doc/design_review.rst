@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the
+specification and the plan, and again later by a reader of the plan alone.
+Each row below is a fault that they showed with a failing case, the fix that
+the design took, and the bench or run that covers it. "Not yet built" names
+the part that will cover a row once it exists; those parts stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Trim DAC at code 127 against code 64: 63 steps of 0.47 mV give 29.6 mV,
+       under the 30 mV range, and a strong-inversion pair makes the step grow
+       to 0.9 mV at ff_hot.
+     - Serious
+     - Step of at least 0.48 mV at ss_cold and at most 0.75 mV at ff_hot from
+       a wide pair in weak or moderate inversion with a current-limited tail.
+       Trim capacitors split over both integration nodes, top bits unary.
+     - ``trimdac`` bench (``range_mv``, ``step_uv``, ``dnl_uv``) at every
+       corner, row ``trim_range``.
+   * - R2
+     - Top-plate sampling at ff_hot with 60 fF of parasitics gives a 1.07 Vpp
+       full scale, so a legal 0.87 V against 0.33 V input reads 1023.
+     - Serious
+     - Bottom-plate sampling through each side's Vcm rail, with top_reset
+       opening first as the sampling instant. Input and DAC steps share the
+       attenuation and the full scale is 2 x (vrefp - vrefn).
+     - ``adc`` bench at every corner over -0.59 to +0.59 V (``fs_vpp``), rows
+       ``function_tt`` and ``function``.
+   * - R3
+     - ss_cold, code 0 followed by the 159/160 transition: 0.61 mV of ripple
+       at decision 5 with 200 pF decaps, which the mid-scale row never sees.
+     - Serious
+     - vrefp and vrefn decaps of 300 pF.
+     - ``ripple_worst_uv`` from the ``ripple`` bench at every corner, held to
+       586 uV by a goal in ``signoff/sar.toml``.
+   * - R4
+     - The whole CI run on 8 cores: adc_gates over reset and 16 conversions
+       costs about 45 CPU-minutes and the run about 300.
+     - Serious
+     - adc_gates starts its decaps by .ic with trim_ovr high and runs 1 + 8
+       conversions. Trip points come from a binary search of top-plate steps.
+     - The wall time that ``.ci/run`` prints at every landing.
+   * - R5
+     - Model against transistors with a 3.98 MHz tone: sampling delay and the
+       buffers' DC errors put the model up to 5 LSB off.
+     - Serious
+     - The model takes reference levels, sampling delay and tracking bandwidth
+       from its own block runs.
+     - Not yet built: the model and its ``agreement`` bench.
+   * - R6
+     - C7 moving to vrefp at 1.71 V and -20 C: a plain PMOS and the NMOS half
+       of a TG have no overdrive at 0.9 V.
+     - Serious
+     - vrefp throw as a TG of nfet_01v8_lvt and pfet_01v8_lvt, rail throw as a
+       TG.
+     - ``settle_ps`` from the ``ripple`` bench at ss_cold, and the ``adc``
+       bench at ss_cold.
+   * - R7
+     - The stability rows on the extracted core: the OTAs' feedback wires lie
+       inside the layout, where no loop break can be placed.
+     - Serious
+     - Loop gain T = H/(1 - H) from the closed-loop response H to an AC drive
+       on each reference input.
+     - ``stability`` bench, rows ``stability_900``, ``stability_600`` and
+       ``stability_300`` (on the schematic until the core is drawn).
+   * - R8
+     - A schematic patch that drops half a decap does not reach the extracted
+       core and leaves the ripple inside 586 uV.
+     - Serious
+     - The layout fault instead wires the decap's two MIM layers in series.
+       The second circuit fault puts trimh on the wrong integration node.
+     - Not yet built: both planted faults.
+   * - R9
+     - A trim search that keeps the trial bit on the wrong decision ends at
+       code 0 with 35 mV left, and a model comparator without the trim code
+       cannot see it.
+     - Serious
+     - The model comparator carries the untrimmed offset and applies trim
+       code and trimh. The logic bench checks the residual after trim_done.
+     - Not yet built: the logic bench and its planted fault.
+   * - R10
+     - A negative trip point or ripple meets a lone max by its sign.
+     - Minor
+     - Every figure is a magnitude. The code fit's tests use errors of both
+       signs in both orders.
+     - ``tests/codefit.test``.
+   * - R11
+     - trimh on the node that the code loads leaves a residual of 0.5 to 1.5
+       steps. top_reset opening on the comparator's own edge kicks back
+       unlike a conversion.
+     - Minor
+     - trimh acts as code minus one half, opposite the code's node. trim,
+       trimh, top_short and comp_en come from falling-edge flops, and the top
+       plates float during the search as in a conversion.
+     - ``trim`` bench (``offset_trimmed_uv``) at every corner.
+   * - R12
+     - One decision per trim bit at 250 uV rms of noise leaves more than
+       586 uV after about 3% of power-ups.
+     - Minor
+     - Majority of five decisions per bit, done by clock 46.
+     - ``trim_cycles`` from the ``trim`` and ``adc`` benches. The noisy
+       search rate is not yet built (the model).
+   * - R13
+     - SNDR budgeted at typical only, while kT/C and the comparator's
+       input-referred noise grow at ff_hot.
+     - Minor
+     - Budget at every corner, comparator target of 250 uV set at ff_hot.
+     - ``noise`` bench at every corner. The SNDR row needs the model, not yet
+       built.
+   * - R14
+     - Controller power from the Liberty clock energy: about 0.55 mW, not
+       0.3 mW.
+     - Minor
+     - Power budget of 2.4 mW against 3 mW.
+     - ``adc_gates`` bench (``power_mw``), row ``power``.
+   * - S1
+     - ss_cold, decision 1 captured on a falling edge: with 2 ns of controller
+       output delay, C7 has 1.9 ns of the 3.9 ns half clock and decision 2
+       sees about 1.7 LSB of error. The benches model no such delay.
+     - Serious
+     - The DAC is sized to settle well inside the half clock. The flow must
+       constrain the DAC, sample and enable outputs to their share of the
+       half clock, and the ``adc`` bench must apply each corner's routed
+       output delay to the d_cosim outputs.
+     - Still open: the flow is not yet built, and the ``adc`` bench drives
+       the switches through 500 ohm without the routed delay.
+   * - S2
+     - The model's sampler is linear, so switch distortion at 3.98 MHz and
+       -1 dBFS (about 0.36 mV rms of third harmonic at ss_cold) takes the
+       SNDR to 55.8 dB while the model still reports 57.5 dB.
+     - Serious
+     - The model's tracking delay must depend on the input level, fitted at
+       each corner from transistor runs of the bootswitch, rail TG and
+       capacitors at several levels and slopes.
+     - Not yet built: the model.
