@@ -50,7 +50,9 @@ build/benches/ripple_sequence.txt: scripts/ripple_stimulus.tcl
 
 # typical whole-ADC conversion, printing its codes
 convert: views
-	signoff sim signoff/sar.toml adc --corner tt
+	signoff sim signoff/sar.toml adc --corner tt --out build/convert
+	@echo "index input_volts code:"
+	@grep '^conversion' build/convert/spec/adc/tt/run.log
 
 unit:
 	$(TCLSH) tests/all.tcl

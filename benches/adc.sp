@@ -179,7 +179,8 @@ bcode code 0 v = (v(dout_9) > dvdd/2)*512 + (v(dout_8) > dvdd/2)*256 + (v(dout_7
 
 .options method=gear klu
 .save v(code) v(rst_n) v(trim_done)
-.tran 50p {tread0 + 15*tconv + tper}
+* a step limit of its own, since ngspice caps every step at the print step otherwise
+.tran 50p {tread0 + 15*tconv + tper} 0 1n
 
 .control
 run

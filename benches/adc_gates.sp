@@ -71,7 +71,6 @@ rinn inn_src vinn 100
 .include cells/refbuf.spice
 .include cells/sar_comp.spice
 .include $ROOT/build/synth/sar_ctrl_gates.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 xadc vdd vss vinp vinn ref900 ref600 ref300 clk sample top_short comp_en trim_6 trim_5 trim_4 trim_3
 + trim_2 trim_1 trim_0 trimh dacp_hi_8 dacp_hi_7 dacp_hi_6 dacp_hi_5 dacp_hi_4 dacp_hi_3 dacp_hi_2
@@ -99,7 +98,8 @@ bcode code 0 v = (v(dout_9) > dvdd/2)*512 + (v(dout_8) > dvdd/2)*256 + (v(dout_7
 
 .options method=gear klu
 .save v(code) i(vsupply) i(vdsupply)
-.tran 50p {tread0 + 8*tconv + tper}
+* a step limit of its own, since ngspice caps every step at the print step otherwise
+.tran 50p {tread0 + 8*tconv + tper} 0 1n
 
 .control
 run

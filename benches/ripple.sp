@@ -109,7 +109,8 @@ rdrv_dacn_lo_0 q_dacn_lo_0 dacn_lo_0 500
 
 .options method=gear klu
 .save v(topp) v(topn) v(vrefp) v(vcm) v(vrefn) v(dacp_hi_7)
-.tran 20p {(first_clock + 16*conversions + 1)*tper}
+* a step limit of its own, since ngspice caps every step at the print step otherwise
+.tran 20p {(first_clock + 16*conversions + 1)*tper} 0 1n
 
 .control
 run
@@ -191,7 +192,7 @@ let held_n4 = held_n[4]
 let held_n5 = held_n[5]
 alter @vhold_n[pwl] = [ 0 $&held_n0 $&t_move1 $&held_n0 $&t_step1 $&held_n1 $&t_move2 $&held_n1 $&t_step2 $&held_n2 $&t_move3 $&held_n2 $&t_step3 $&held_n3 $&t_move4 $&held_n3 $&t_step4 $&held_n4 $&t_move5 $&held_n4 $&t_step5 $&held_n5 ]
 let t_end = (first_clock + 16*conversions + 1)*tper
-tran 20p $&t_end
+tran 20p $&t_end 0 1n
 let top_wave = v(topn) - v(topp)
 
 * the first run's vectors stay in its plot, tran1
@@ -235,6 +236,9 @@ meas tran v_final find top_wave at=$&t_next
 let band = 0.1*abs(v_final - v_before)/256
 let upper = v_final + band
 let lower = v_final - band
+* a side of the band that the settling never crosses leaves its time at the edge
+let t_upper = t_edge
+let t_lower = t_edge
 meas tran t_upper when top_wave=$&upper cross=last from=$&t_edge to=$&t_next
 meas tran t_lower when top_wave=$&lower cross=last from=$&t_edge to=$&t_next
 let t_settled = t_upper

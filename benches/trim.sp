@@ -99,7 +99,8 @@ vb_trim_0 b_trim_0 0 0
 vb_trimh b_trimh 0 0
 
 .options method=gear klu
-.tran 20p {tstart + 3*trials*tper}
+* a step limit of its own, since ngspice caps every step at the print step otherwise
+.tran 20p {tstart + 3*trials*tper} 0 1n
 
 .control
 let t_pause = tstart - 1e-9

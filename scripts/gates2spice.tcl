@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
-# Writes the synthesised controller as a SPICE subcircuit of the kit's cells.
+# Writes the synthesised controller as a SPICE subcircuit of the kit's cells,
+# followed by run-time copies of the cells it uses with junction areas added,
+# and an estimated wire load on every net.
 # Usage: tclsh scripts/gates2spice.tcl NETLIST.json CELLS.spice OUT.spice
 package require json
 
@@ -9,12 +11,34 @@ if {$out_file eq ""} {
     exit 2
 }
 
-# subcircuit pin order of the kit's cells
+# Junction areas for a device line of the kit's cells, which has none: a
+# diffusion 0.29 um long beside the gate, as in the project's own cells.
+proc with_junctions {line} {
+    if {![regexp -nocase {\sw=([0-9.e+-]+)u\s} "$line " -> width]} {
+        error "no width in device line '$line'"
+    }
+    # widths are written in microns of the 1e-6 scale, such as w=420000u
+    set w [expr {$width * 1e-6}]
+    set area [format %.4g [expr {0.29 * $w}]]
+    set perimeter [format %.4g [expr {2 * ($w + 0.29)}]]
+    return "$line ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
+# subcircuit pin order and body of the kit's cells
 set pins [dict create]
+set bodies [dict create]
 set fh [open $cells_file]
+set cell ""
 while {[gets $fh line] >= 0} {
     if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell rest]} {
         dict set pins $cell [regexp -all -inline {\S+} $rest]
+        dict set bodies $cell [list $line]
+    } elseif {$cell ne ""} {
+        if {[regexp -nocase {^X\S*\s.*sky130_fd_pr__[np]fet} $line]} {
+            set line [with_junctions $line]
+        }
+        dict lappend bodies $cell $line
+        if {[regexp -nocase {^\.ends} $line]} {set cell ""}
     }
 }
 close $fh
@@ -58,6 +82,8 @@ set out [open $out_file w]
 puts $out "* sar_ctrl on sky130_fd_sc_hd cells, written by scripts/gates2spice.tcl from the Yosys netlist"
 puts $out ".subckt sar_ctrl_gates dvdd vss [join $port_list]"
 set count 0
+set used [dict create]
+set pins_on [dict create]
 dict for {instance info} [dict get $module cells] {
     set type [dict get $info type]
     if {![dict exists $pins $type]} {
@@ -78,7 +104,23 @@ dict for {instance info} [dict get $module cells] {
         }
     }
     puts $out "X[incr count] [join $nets] $type"
+    dict set used $type 1
+    foreach net $nets {
+        if {$net ni {vss dvdd}} {dict incr pins_on $net}
+    }
+}
+
+# estimated wire load: 2 fF a net and 1 fF for each further pin on it
+puts $out "* estimated wire loads"
+set wire 0
+dict for {net pin_count} $pins_on {
+    puts $out "Cwire[incr wire] $net vss [expr {1 + $pin_count}]f"
 }
 puts $out ".ends sar_ctrl_gates"
+
+puts $out "\n* the kit's cells, with junction areas added"
+foreach type [lsort [dict keys $used]] {
+    puts $out [join [dict get $bodies $type] \n]
+}
 close $out
 puts "gates2spice: $count cells"

@@ -1,0 +1,11 @@
+Overstress in the bootstrapped switch
+=====================================
+
+At turn-on boot_lo was dragged 0.49 V below vss, which put 2.36 V across the
+control PMOS at ff_hot, because the bottom-plate device let go with clks_b
+while the gate still drew charge from boot_hi. That device now has a slowly
+falling, current-starved drive and is 4 um wide, and boot_lo dips 30 mV. At
+turn-off the cascode saw 2.03 V, because the discharge device pulled the
+middle node down faster than its gate followed; the cascode is now twice the
+discharge device. No device sees more than 1.948 V across any two terminals
+at ff_hot.
