@@ -1,13 +1,13 @@
 guelder-sar whole ADC with the synthesised controller on transistors: 1 + 8 conversions and power
 
 .param tper=7.8125n tconv={16*tper}
-.param trel=50n
+.param trel=10n
 * input staircase from -0.55 V to +0.55 V differential over conversions 1 to 8
 .param vlo=-0.55 dv={1.1/7}
 * falling edge n sits at 1.05n + (n + 0.5) tper; with trim_ovr high, reset
-* release at 50 ns makes falling edge 21 the first sampling edge
-.param tch0={1.05n + 13.5*tper} tread0={1.05n + 33.5*tper}
-.param tpower0={1.05n + 31.5*tper}
+* release at 10 ns makes falling edge 16 the first sampling edge
+.param tch0={1.05n + 8.5*tper} tread0={1.05n + 28.5*tper}
+.param tpower0={1.05n + 26.5*tper}
 .csparam tper={tper}
 .csparam tconv={tconv}
 .csparam tread0={tread0}
@@ -88,15 +88,19 @@ xctrl dvdd vss clk rst_n comp trim_ovr trim_in_6 trim_in_5 trim_in_4 trim_in_3 t
 + dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 dvalid trim_out_6 trim_out_5 trim_out_4 trim_out_3
 + trim_out_2 trim_out_1 trim_out_0 trim_done sar_ctrl_gates
 
-* decaps start charged, in place of the power-up ramp
-.ic v(xadc.xref.vrefp_buf)=0.9 v(xadc.xref.vcm_buf)=0.6 v(xadc.xref.vrefn_buf)=0.3
+* The operating point starts the decaps charged, in place of the power-up
+* ramp. The hints are only guesses: an .ic would hold them at the ideal levels,
+* away from each buffer's own offset, and the references would then drift
+* through the conversions.
+.nodeset v(xadc.xref.vrefp_buf)=0.9 v(xadc.xref.vcm_buf)=0.6 v(xadc.xref.vrefn_buf)=0.3
 
 * code as a voltage, for reading only
 bcode code 0 v = (v(dout_9) > dvdd/2)*512 + (v(dout_8) > dvdd/2)*256 + (v(dout_7) > dvdd/2)*128
 + + (v(dout_6) > dvdd/2)*64 + (v(dout_5) > dvdd/2)*32 + (v(dout_4) > dvdd/2)*16 + (v(dout_3) > dvdd/2)*8
 + + (v(dout_2) > dvdd/2)*4 + (v(dout_1) > dvdd/2)*2 + (v(dout_0) > dvdd/2)
 
-.options method=gear klu
+* device bypass: the figures here are in mW and LSB, far above its error
+.options method=gear klu bypass=1
 .save v(code) i(vsupply) i(vdsupply)
 * a step limit of its own, since ngspice caps every step at the print step otherwise
 .tran 50p {tread0 + 8*tconv + tper} 0 1n

@@ -82,8 +82,6 @@ module sar_ctrl (
       trim_done   <= 1'b0;
       dacp_hi     <= '0;
       dacp_lo     <= '0;
-      dacn_hi     <= '0;
-      dacn_lo     <= '0;
     end else begin
       ready <= 1'b0;
 
@@ -145,10 +143,8 @@ module sar_ctrl (
 
           if (phase >= 4'd6 && phase <= 4'd13) begin
             result[4'd15 - phase] <= comp;
-            dacp_hi[cap_index]      <= comp;
-            dacp_lo[cap_index]      <= !comp;
-            dacn_hi[cap_index[2:0]] <= !comp;
-            dacn_lo[cap_index[2:0]] <= comp;
+            dacp_hi[cap_index] <= comp;
+            dacp_lo[cap_index] <= !comp;
           end
 
           if (phase == 4'd14) begin
@@ -165,8 +161,6 @@ module sar_ctrl (
             comp_en   <= 1'b0;
             dacp_hi   <= '0;
             dacp_lo   <= '0;
-            dacn_hi   <= '0;
-            dacn_lo   <= '0;
           end
         end
 
@@ -186,6 +180,9 @@ module sar_ctrl (
     end
   end
 
+  // the N side moves opposite to the P side, so it shares its registers
+  assign dacn_hi  = dacp_lo[7:0];
+  assign dacn_lo  = dacp_hi[7:0];
   assign trim_out = trim;
 
 endmodule

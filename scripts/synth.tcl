@@ -13,8 +13,8 @@ hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 setundef -zero
 opt_clean -purge
 
-# outputs that synthesis merged get a buffer each
-insbuf -buf sky130_fd_sc_hd__buf_2 A X
+# every output drives switch gates across the DAC, up to 160 fF for C7
+iopadmap -outpad sky130_fd_sc_hd__buf_4 A:X -bits
 stat -liberty $lib
 write_json $out/sar_ctrl.json
 write_verilog -noattr $out/sar_ctrl.v
