@@ -1,7 +1,8 @@
 # guelder-sar build and test
 
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 TCLSH ?= tclsh
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem_home

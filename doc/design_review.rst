@@ -49,7 +49,9 @@ the part that will cover a row once it exists; those parts stand in
      - Serious
      - adc_gates starts its decaps by .ic with trim_ovr high and runs 1 + 8
        conversions. Trip points come from a binary search of top-plate steps.
-     - The wall time that ``.ci/run`` prints at every landing.
+     - The wall time that ``.ci/run`` prints at every landing. adc_gates
+       still takes 21 to 23 CPU-minutes a run without device bypass, and is
+       listed in ``signoff/pending``.
    * - R5
      - Model against transistors with a 3.98 MHz tone: sampling delay and the
        buffers' DC errors put the model up to 5 LSB off.
@@ -133,7 +135,9 @@ the part that will cover a row once it exists; those parts stand in
        half clock, and the ``adc`` bench must apply each corner's routed
        output delay to the d_cosim outputs.
      - Still open: the flow is not yet built, and the ``adc`` bench drives
-       the switches through 500 ohm without the routed delay.
+       the switches through 500 ohm without the routed delay. The
+       synthesised controller drives every output through a buf_4, and
+       ``adc_gates`` simulates its real delays at tt only.
    * - S2
      - The model's sampler is linear, so switch distortion at 3.98 MHz and
        -1 dBFS (about 0.36 mV rms of third harmonic at ss_cold) takes the

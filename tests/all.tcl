@@ -1,5 +1,7 @@
 package require tcltest
-tcltest::configure -testdir [file dirname [file normalize [info script]]] -singleproc 1
+set here [file dirname [file normalize [info script]]]
+file mkdir [file join $here .. build tcltest]
+tcltest::configure -testdir $here -tmpdir [file join $here .. build tcltest] -singleproc 1
 tcltest::configure {*}$argv
 proc tcltest::cleanupTestsHook {} {
     variable numTests
