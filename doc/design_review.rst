@@ -42,7 +42,8 @@ the part that will cover a row once it exists; those parts stand in
      - Serious
      - vrefp and vrefn decaps of 300 pF.
      - ``ripple_worst_uv`` from the ``ripple`` bench at every corner, held to
-       586 uV by a goal in ``signoff/sar.toml``.
+       586 uV by the project's own row ``ripple_worst`` and a goal on it in
+       ``signoff/sar.toml``.
    * - R4
      - The whole CI run on 8 cores: adc_gates over reset and 16 conversions
        costs about 45 CPU-minutes and the run about 300.

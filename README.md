@@ -22,7 +22,41 @@ clocks of a 128 MHz clock.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the leaf cells netlisted from
+their xschem schematics, with junction areas and estimated wire loads, and
+nothing drawn or extracted yet. They were made by `make test` (`signoff run
+signoff/sar.toml`) on a clean clone of commit c7de30f, which ended SIGNOFF
+OPEN after 36 minutes on 8 cores, at tt (1.8 V, 27 C),
+ss_cold (1.71 V, -20 C, R and C high) and ff_hot (1.89 V, 85 C, R and C low).
+Offsets are the worst of 20 fixed-seed mismatch samples at each corner.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_tt, function | adc.code_error_lsb, after a best-fit gain and offset | at most 2 LSB | 0.44 | 0.50 | 0.29 |
+| | adc.fs_vpp, full scale from the fit | | 1.188 V | 1.186 V | 1.193 V |
+| ref_ripple | ripple.ripple_uv, mid-scale pair | at most 586 uV | 163 | 167 | 204 |
+| ripple_worst (project row) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 451 | 449 | 537 |
+| | ripple.settle_ps, C7 to 0.1 LSB, references held | | 2723 | 1867 | 2870 |
+| offset_trimmed | trim.offset_trimmed_uv | at most 586 uV | 382 | 330 | 579 |
+| offset_untrimmed | trim.offset_untrimmed_mv (reported) | | 13.7 | 10.9 | 18.6 |
+| trim_time | trim.trim_cycles | at most 64 | 44.2 | 44.2 | 44.2 |
+| trim_range | trimdac.range_mv | at least 30 mV | 38.5 | 30.6 | 46.8 |
+| | trimdac.step_uv, trimdac.dnl_uv | | 611, 22 | 486, 15 | 743, 26 |
+| comparator_noise | noise.noise_uv, estimated from .noise | at most 350 uV | 114 | 81 | 163 |
+| stability_900, _600, _300 | stability.pm_*_deg | at least 60 deg | 90.9, 90.9, 91.7 | 91.0, 91.1, 91.7 | 90.8, 90.7, 92.0 |
+| power | adc_gates.power_mw, with the synthesised controller | at most 3 mW | 2.26 | | |
+| sndr, sndr_stretch, model_agreement | on the real-number model | | not built | | |
+| logic_bench, logic_reset, flow rows | controller bench and OpenROAD flow | | not built | | |
+
+The power splits into 2.01 mW from vdd (buffers, comparator, DAC drivers) and
+0.25 mW from dvdd (the controller). Rows that are not built, and figures that
+miss a target of the plan, are listed with their reasons in
+`signoff/pending`, which CI prints. Two of them deserve a word here. The
+worst trimmed offset at ff_hot (579 uV) sits close to its limit, well above
+half a trim step (371 uV), which points to a search that can end on a
+neighbouring code. That is not analysed yet. With the synthesised controller on transistors, the `adc_gates` codes
+lie up to 6.7 LSB from the fit line at tt, while the same analog core with
+the RTL controller stays within 0.44 LSB. The cause is still open.
 
 ## Getting started
 
