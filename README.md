@@ -51,12 +51,15 @@ Offsets are the worst of 20 fixed-seed mismatch samples at each corner.
 The power splits into 2.01 mW from vdd (buffers, comparator, DAC drivers) and
 0.25 mW from dvdd (the controller). Rows that are not built, and figures that
 miss a target of the plan, are listed with their reasons in
-`signoff/pending`, which CI prints. Two of them deserve a word here. The
-worst trimmed offset at ff_hot (579 uV) sits close to its limit, well above
-half a trim step (371 uV), which points to a search that can end on a
-neighbouring code. That is not analysed yet. With the synthesised controller on transistors, the `adc_gates` codes
-lie up to 6.7 LSB from the fit line at tt, while the same analog core with
-the RTL controller stays within 0.44 LSB. The cause is still open.
+`signoff/pending`, which CI prints.
+
+Two results deserve a word. The worst trimmed offset at ff_hot (579 uV) sits
+close to its limit and well above half a trim step (371 uV), which points to
+a search that can end on a neighbouring code. That is not analysed yet. With
+the synthesised controller on transistors, the `adc_gates` codes lie up to
+6.7 LSB from the fit line at tt, while the same analog core with the RTL
+controller stays within 0.44 LSB. That cause is still open too, and is
+listed in `signoff/pending`.
 
 ## Getting started
 
