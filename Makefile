@@ -14,7 +14,7 @@ RTL := rtl/sar_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views netlists rtl synth stimulus convert test unit signoff pending clean
+.PHONY: all views netlists rtl synth stimulus convert crossed test unit signoff pending clean
 
 all: views convert
 
@@ -54,6 +54,13 @@ convert: views
 	signoff sim signoff/sar.toml adc --corner tt --out build/convert
 	@echo "index input_volts code:"
 	@grep '^conversion' build/convert/spec/adc/tt/run.log
+
+# each block's shortest bench at the crossed corners, outside CI
+CROSSED_CORNERS := ff_hot_lowv,ss_cold_rc_low,ff_hot_rc_high,sf,fs
+CROSSED_BENCHES := stability,trimdac,noise,comparator,trim,ripple,adc
+crossed: views
+	$(TCLSH) scripts/crossed.tcl signoff/crossed/crossed.toml build/crossed 8 \
+	  doc/crossed_corners.md $(CROSSED_CORNERS) $(CROSSED_BENCHES)
 
 unit:
 	$(TCLSH) tests/all.tcl
