@@ -65,9 +65,14 @@ crossed: views
 unit:
 	$(TCLSH) tests/all.tcl
 
+# the configurations run side by side, each into its own log
 signoff: views
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=""; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/signoff_$$(basename $$config .toml).log; \
 	done; exit $$status
 
 pending:
