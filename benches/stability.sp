@@ -13,12 +13,20 @@ rsrc300 src300 ref300 100k
 
 xref vdd 0 ref900 ref600 ref300 vrefp vcm vrefn refbuf
 
+* estimated route to the DAC, as at the reference inputs of cdac
+rroute900 vrefp route900 10
+rroute600 vcm route600 10
+rroute300 vrefn route300 10
+croute900 route900 0 60f
+croute600 route600 0 60f
+croute300 route300 0 60f
+
 * DAC bottom plates through 1 kohm of switches
 * vrefp and vrefn each carry half the array at mid code, 257 units of 2.65 fF (681 fF)
 * vcm carries the whole array of 514 units (1.36 pF), as right after sampling
-xdac900 vrefp dac900 sky130_fd_pr__cap_mim_m3_1 W=18.3 L=18.3 MF=1 m=1
-xdac600 vcm dac600 sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1
-xdac300 vrefn dac300 sky130_fd_pr__cap_mim_m3_1 W=18.3 L=18.3 MF=1 m=1
+xdac900 route900 dac900 sky130_fd_pr__cap_mim_m3_1 W=18.3 L=18.3 MF=1 m=1
+xdac600 route600 dac600 sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1
+xdac300 route300 dac300 sky130_fd_pr__cap_mim_m3_1 W=18.3 L=18.3 MF=1 m=1
 rdac900 dac900 0 1k
 rdac600 dac600 0 1k
 rdac300 dac300 0 1k

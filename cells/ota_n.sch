@@ -22,13 +22,13 @@ C {lab_pin.sym} 880 -200 0 0 {name=l6 lab=mirror}
 C {lab_pin.sym} 920 -230 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 920 -200 0 0 {name=l8 lab=vdd}
 T {mirror output, Vsd 0.81 V at ss_cold} 960 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.5 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.5 W=200 nf=8 mult=1 ad=29 as=36.25 pd=202.32 ps=252.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=mirror}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
 T {LVT pair at 1 uA/um, gm 4 mS at 200 uA, tail node 0.28 V at ss_cold} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M2 L=0.5 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M2 L=0.5 W=200 nf=8 mult=1 ad=29 as=36.25 pd=202.32 ps=252.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=tail}

@@ -16,25 +16,25 @@ C {lab_pin.sym} 430 -200 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 470 -230 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 470 -200 0 0 {name=l4 lab=vdd}
 T {tail, 82 fingers of 2.5 um, 400 uA from pbias or 150 uA from pbias_vcm} 510 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=1000 nf=100 mult=1 ad=145 as=147.9 pd=1029 ps=1049.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=1000 nf=40 mult=1 ad=145 as=152.25 pd=1011.6 ps=1062.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l5 lab=mirror}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vdd}
 T {LVT pair at 0.2 uA/um, gm 3 mS at 200 uA, L=1 because short LVT PMOS has poor ro} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M2 L=1 W=1000 nf=100 mult=1 ad=145 as=147.9 pd=1029 ps=1049.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M2 L=1 W=1000 nf=40 mult=1 ad=145 as=152.25 pd=1011.6 ps=1062.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 30 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 920 -30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 920 0 0 0 {name=l12 lab=vdd}
 T {as M1, body on vdd raises Vsg and keeps the pair saturated at 300 mV} 960 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M3 L=1 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M3 L=1 W=200 nf=8 mult=1 ad=29 as=36.25 pd=202.32 ps=252.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l13 lab=mirror}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=mirror}
 C {lab_pin.sym} 20 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=vss}
 T {mirror diode, LVT at 1 uA/um keeps Vgs near 0.55 V} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=M4 L=1 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=M4 L=1 W=200 nf=8 mult=1 ad=29 as=36.25 pd=202.32 ps=252.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 880 200 0 0 {name=l18 lab=mirror}
 C {lab_pin.sym} 920 230 0 0 {name=l19 lab=vss}
