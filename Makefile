@@ -18,7 +18,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: views convert
 
-views: netlists rtl synth stimulus
+views: netlists rtl synth stimulus layout
 
 netlists: $(NETLISTS)
 
@@ -84,3 +84,24 @@ test: views unit
 
 clean:
 	rm -rf build
+
+# each bench of CONVERGE_BENCHES with its own settings and with half its step
+# cap and tighter tolerances, three runs at a time (about 3 hours at tt)
+CONVERGE_BENCHES ?= adc adc_gates ripple
+.PHONY: converge
+converge: views
+	$(TCLSH) scripts/converge.tcl build/converge tt $(CONVERGE_BENCHES)
+
+# drawn reference core: Magic writes build/layout/refbuf.gds, and a picture
+# of it for the documentation
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+.PHONY: layout layout_picture
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/refbuf.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/refbuf.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/refbuf.gds || { tail build/layout/magic.log; exit 1; }
+
+layout_picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/refbuf.gds doc/refbuf_layout.png

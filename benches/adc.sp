@@ -15,9 +15,17 @@ guelder-sar whole ADC, controller by d_cosim: power-up, trim and a 16-step stair
 .csparam dv={dv}
 .csparam half={dvdd/2}
 
-* supplies
+* simulator settings; make converge reruns the deck with these tightened.
+* ngspice lowers trtol to 1 by itself when a deck holds XSPICE devices.
+.param step_cap=1n rel_tol=1e-3 tr_tol=1
+.csparam rel_tol={rel_tol}
+.csparam tr_tol={tr_tol}
+
+* supplies: vdd for the analog core, dvdd for the controller's output buffers
 vsupply vdd_src 0 pwl(0 0 100n {vdd})
 rsupply vdd_src vdd 0.2
+vdsupply dvdd_src 0 pwl(0 0 100n {dvdd})
+rdsupply dvdd_src dvdd 0.2
 vss vss 0 0
 
 * clock and reset
@@ -85,6 +93,8 @@ rinn inn_src vinn 100
 .include cells/cdac.spice
 .include cells/refbuf.spice
 .include cells/sar_comp.spice
+* for sky130_fd_sc_hd__buf_4 with junction areas
+.include $ROOT/build/synth/sar_ctrl_gates.spice
 
 xadc vdd vss vinp vinn ref900 ref600 ref300 clk sample top_short comp_en trim_6 trim_5 trim_4 trim_3
 + trim_2 trim_1 trim_0 trimh dacp_hi_8 dacp_hi_7 dacp_hi_6 dacp_hi_5 dacp_hi_4 dacp_hi_3 dacp_hi_2
@@ -93,7 +103,15 @@ xadc vdd vss vinp vinn ref900 ref600 ref300 clk sample top_short comp_en trim_6 
 + dacn_hi_0 dacn_lo_7 dacn_lo_6 dacn_lo_5 dacn_lo_4 dacn_lo_3 dacn_lo_2 dacn_lo_1 dacn_lo_0 comp
 + sar_analog
 
+* controller input on comp: 14 cell pins (34 fF in the typical Liberty) and
+* the netlist writer's wire estimate of 15 fF
+ccomp_load comp vss 49f
+
 * controller: Icarus through d_cosim, 50 ps bridge edges
+* The model's delay is the clock-to-output of the negative-edge flop
+* (sky130_fd_sc_hd__dfrtn_1 into a buf_4, 0.70 ns falling and 0.82 ns rising
+* in the slow library at -40 C and 1.60 V). It is used at every corner, so
+* the DAC never gets more time than the synthesised controller would give it.
 
 aclk_in [clk rst_n comp trim_ovr trim_in_6 trim_in_5 trim_in_4 trim_in_3 trim_in_2 trim_in_1
 + trim_in_0] [d_clk d_rst_n d_comp d_trim_ovr d_trim_in_6 d_trim_in_5 d_trim_in_4 d_trim_in_3
@@ -109,6 +127,7 @@ actrl [d_clk d_rst_n d_comp d_trim_ovr d_trim_in_6 d_trim_in_5 d_trim_in_4 d_tri
 + d_dout_5 d_dout_4 d_dout_3 d_dout_2 d_dout_1 d_dout_0 d_dvalid d_trim_out_6 d_trim_out_5
 + d_trim_out_4 d_trim_out_3 d_trim_out_2 d_trim_out_1 d_trim_out_0 d_trim_done] null controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"]
++ delay=0.8n
 aout [d_sample d_top_short d_comp_en d_trim_6 d_trim_5 d_trim_4 d_trim_3 d_trim_2 d_trim_1 d_trim_0
 + d_trimh d_dacp_hi_8 d_dacp_hi_7 d_dacp_hi_6 d_dacp_hi_5 d_dacp_hi_4 d_dacp_hi_3 d_dacp_hi_2
 + d_dacp_hi_1 d_dacp_hi_0 d_dacp_lo_8 d_dacp_lo_7 d_dacp_lo_6 d_dacp_lo_5 d_dacp_lo_4 d_dacp_lo_3
@@ -125,52 +144,52 @@ aout [d_sample d_top_short d_comp_en d_trim_6 d_trim_5 d_trim_4 d_trim_3 d_trim_
 + dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 dvalid trim_out_6 trim_out_5 trim_out_4
 + trim_out_3 trim_out_2 trim_out_1 trim_out_0 trim_done] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={dvdd} out_undef=0 t_rise=50p t_fall=50p)
-* output drive of a small standard cell
-rdrv_sample q_sample sample 500
-rdrv_top_short q_top_short top_short 500
-rdrv_comp_en q_comp_en comp_en 500
-rdrv_trim_6 q_trim_6 trim_6 500
-rdrv_trim_5 q_trim_5 trim_5 500
-rdrv_trim_4 q_trim_4 trim_4 500
-rdrv_trim_3 q_trim_3 trim_3 500
-rdrv_trim_2 q_trim_2 trim_2 500
-rdrv_trim_1 q_trim_1 trim_1 500
-rdrv_trim_0 q_trim_0 trim_0 500
-rdrv_trimh q_trimh trimh 500
-rdrv_dacp_hi_8 q_dacp_hi_8 dacp_hi_8 500
-rdrv_dacp_hi_7 q_dacp_hi_7 dacp_hi_7 500
-rdrv_dacp_hi_6 q_dacp_hi_6 dacp_hi_6 500
-rdrv_dacp_hi_5 q_dacp_hi_5 dacp_hi_5 500
-rdrv_dacp_hi_4 q_dacp_hi_4 dacp_hi_4 500
-rdrv_dacp_hi_3 q_dacp_hi_3 dacp_hi_3 500
-rdrv_dacp_hi_2 q_dacp_hi_2 dacp_hi_2 500
-rdrv_dacp_hi_1 q_dacp_hi_1 dacp_hi_1 500
-rdrv_dacp_hi_0 q_dacp_hi_0 dacp_hi_0 500
-rdrv_dacp_lo_8 q_dacp_lo_8 dacp_lo_8 500
-rdrv_dacp_lo_7 q_dacp_lo_7 dacp_lo_7 500
-rdrv_dacp_lo_6 q_dacp_lo_6 dacp_lo_6 500
-rdrv_dacp_lo_5 q_dacp_lo_5 dacp_lo_5 500
-rdrv_dacp_lo_4 q_dacp_lo_4 dacp_lo_4 500
-rdrv_dacp_lo_3 q_dacp_lo_3 dacp_lo_3 500
-rdrv_dacp_lo_2 q_dacp_lo_2 dacp_lo_2 500
-rdrv_dacp_lo_1 q_dacp_lo_1 dacp_lo_1 500
-rdrv_dacp_lo_0 q_dacp_lo_0 dacp_lo_0 500
-rdrv_dacn_hi_7 q_dacn_hi_7 dacn_hi_7 500
-rdrv_dacn_hi_6 q_dacn_hi_6 dacn_hi_6 500
-rdrv_dacn_hi_5 q_dacn_hi_5 dacn_hi_5 500
-rdrv_dacn_hi_4 q_dacn_hi_4 dacn_hi_4 500
-rdrv_dacn_hi_3 q_dacn_hi_3 dacn_hi_3 500
-rdrv_dacn_hi_2 q_dacn_hi_2 dacn_hi_2 500
-rdrv_dacn_hi_1 q_dacn_hi_1 dacn_hi_1 500
-rdrv_dacn_hi_0 q_dacn_hi_0 dacn_hi_0 500
-rdrv_dacn_lo_7 q_dacn_lo_7 dacn_lo_7 500
-rdrv_dacn_lo_6 q_dacn_lo_6 dacn_lo_6 500
-rdrv_dacn_lo_5 q_dacn_lo_5 dacn_lo_5 500
-rdrv_dacn_lo_4 q_dacn_lo_4 dacn_lo_4 500
-rdrv_dacn_lo_3 q_dacn_lo_3 dacn_lo_3 500
-rdrv_dacn_lo_2 q_dacn_lo_2 dacn_lo_2 500
-rdrv_dacn_lo_1 q_dacn_lo_1 dacn_lo_1 500
-rdrv_dacn_lo_0 q_dacn_lo_0 dacn_lo_0 500
+* the controller's output buffers on transistors, as synthesised
+xdrv_sample q_sample vss vss dvdd dvdd sample sky130_fd_sc_hd__buf_4
+xdrv_top_short q_top_short vss vss dvdd dvdd top_short sky130_fd_sc_hd__buf_4
+xdrv_comp_en q_comp_en vss vss dvdd dvdd comp_en sky130_fd_sc_hd__buf_4
+xdrv_trim_6 q_trim_6 vss vss dvdd dvdd trim_6 sky130_fd_sc_hd__buf_4
+xdrv_trim_5 q_trim_5 vss vss dvdd dvdd trim_5 sky130_fd_sc_hd__buf_4
+xdrv_trim_4 q_trim_4 vss vss dvdd dvdd trim_4 sky130_fd_sc_hd__buf_4
+xdrv_trim_3 q_trim_3 vss vss dvdd dvdd trim_3 sky130_fd_sc_hd__buf_4
+xdrv_trim_2 q_trim_2 vss vss dvdd dvdd trim_2 sky130_fd_sc_hd__buf_4
+xdrv_trim_1 q_trim_1 vss vss dvdd dvdd trim_1 sky130_fd_sc_hd__buf_4
+xdrv_trim_0 q_trim_0 vss vss dvdd dvdd trim_0 sky130_fd_sc_hd__buf_4
+xdrv_trimh q_trimh vss vss dvdd dvdd trimh sky130_fd_sc_hd__buf_4
+xdrv_dacp_hi_8 q_dacp_hi_8 vss vss dvdd dvdd dacp_hi_8 sky130_fd_sc_hd__buf_4
+xdrv_dacp_hi_7 q_dacp_hi_7 vss vss dvdd dvdd dacp_hi_7 sky130_fd_sc_hd__buf_4
+xdrv_dacp_hi_6 q_dacp_hi_6 vss vss dvdd dvdd dacp_hi_6 sky130_fd_sc_hd__buf_4
+xdrv_dacp_hi_5 q_dacp_hi_5 vss vss dvdd dvdd dacp_hi_5 sky130_fd_sc_hd__buf_4
+xdrv_dacp_hi_4 q_dacp_hi_4 vss vss dvdd dvdd dacp_hi_4 sky130_fd_sc_hd__buf_4
+xdrv_dacp_hi_3 q_dacp_hi_3 vss vss dvdd dvdd dacp_hi_3 sky130_fd_sc_hd__buf_4
+xdrv_dacp_hi_2 q_dacp_hi_2 vss vss dvdd dvdd dacp_hi_2 sky130_fd_sc_hd__buf_4
+xdrv_dacp_hi_1 q_dacp_hi_1 vss vss dvdd dvdd dacp_hi_1 sky130_fd_sc_hd__buf_4
+xdrv_dacp_hi_0 q_dacp_hi_0 vss vss dvdd dvdd dacp_hi_0 sky130_fd_sc_hd__buf_4
+xdrv_dacp_lo_8 q_dacp_lo_8 vss vss dvdd dvdd dacp_lo_8 sky130_fd_sc_hd__buf_4
+xdrv_dacp_lo_7 q_dacp_lo_7 vss vss dvdd dvdd dacp_lo_7 sky130_fd_sc_hd__buf_4
+xdrv_dacp_lo_6 q_dacp_lo_6 vss vss dvdd dvdd dacp_lo_6 sky130_fd_sc_hd__buf_4
+xdrv_dacp_lo_5 q_dacp_lo_5 vss vss dvdd dvdd dacp_lo_5 sky130_fd_sc_hd__buf_4
+xdrv_dacp_lo_4 q_dacp_lo_4 vss vss dvdd dvdd dacp_lo_4 sky130_fd_sc_hd__buf_4
+xdrv_dacp_lo_3 q_dacp_lo_3 vss vss dvdd dvdd dacp_lo_3 sky130_fd_sc_hd__buf_4
+xdrv_dacp_lo_2 q_dacp_lo_2 vss vss dvdd dvdd dacp_lo_2 sky130_fd_sc_hd__buf_4
+xdrv_dacp_lo_1 q_dacp_lo_1 vss vss dvdd dvdd dacp_lo_1 sky130_fd_sc_hd__buf_4
+xdrv_dacp_lo_0 q_dacp_lo_0 vss vss dvdd dvdd dacp_lo_0 sky130_fd_sc_hd__buf_4
+xdrv_dacn_hi_7 q_dacn_hi_7 vss vss dvdd dvdd dacn_hi_7 sky130_fd_sc_hd__buf_4
+xdrv_dacn_hi_6 q_dacn_hi_6 vss vss dvdd dvdd dacn_hi_6 sky130_fd_sc_hd__buf_4
+xdrv_dacn_hi_5 q_dacn_hi_5 vss vss dvdd dvdd dacn_hi_5 sky130_fd_sc_hd__buf_4
+xdrv_dacn_hi_4 q_dacn_hi_4 vss vss dvdd dvdd dacn_hi_4 sky130_fd_sc_hd__buf_4
+xdrv_dacn_hi_3 q_dacn_hi_3 vss vss dvdd dvdd dacn_hi_3 sky130_fd_sc_hd__buf_4
+xdrv_dacn_hi_2 q_dacn_hi_2 vss vss dvdd dvdd dacn_hi_2 sky130_fd_sc_hd__buf_4
+xdrv_dacn_hi_1 q_dacn_hi_1 vss vss dvdd dvdd dacn_hi_1 sky130_fd_sc_hd__buf_4
+xdrv_dacn_hi_0 q_dacn_hi_0 vss vss dvdd dvdd dacn_hi_0 sky130_fd_sc_hd__buf_4
+xdrv_dacn_lo_7 q_dacn_lo_7 vss vss dvdd dvdd dacn_lo_7 sky130_fd_sc_hd__buf_4
+xdrv_dacn_lo_6 q_dacn_lo_6 vss vss dvdd dvdd dacn_lo_6 sky130_fd_sc_hd__buf_4
+xdrv_dacn_lo_5 q_dacn_lo_5 vss vss dvdd dvdd dacn_lo_5 sky130_fd_sc_hd__buf_4
+xdrv_dacn_lo_4 q_dacn_lo_4 vss vss dvdd dvdd dacn_lo_4 sky130_fd_sc_hd__buf_4
+xdrv_dacn_lo_3 q_dacn_lo_3 vss vss dvdd dvdd dacn_lo_3 sky130_fd_sc_hd__buf_4
+xdrv_dacn_lo_2 q_dacn_lo_2 vss vss dvdd dvdd dacn_lo_2 sky130_fd_sc_hd__buf_4
+xdrv_dacn_lo_1 q_dacn_lo_1 vss vss dvdd dvdd dacn_lo_1 sky130_fd_sc_hd__buf_4
+xdrv_dacn_lo_0 q_dacn_lo_0 vss vss dvdd dvdd dacn_lo_0 sky130_fd_sc_hd__buf_4
 
 * code as a voltage, for reading only
 bcode code 0 v = (v(dout_9) > dvdd/2)*512 + (v(dout_8) > dvdd/2)*256 + (v(dout_7) > dvdd/2)*128
@@ -180,9 +199,10 @@ bcode code 0 v = (v(dout_9) > dvdd/2)*512 + (v(dout_8) > dvdd/2)*256 + (v(dout_7
 .options method=gear klu
 .save v(code) v(rst_n) v(trim_done)
 * a step limit of its own, since ngspice caps every step at the print step otherwise
-.tran 50p {tread0 + 15*tconv + tper} 0 1n
+.tran 50p {tread0 + 15*tconv + tper} 0 {step_cap}
 
 .control
+option reltol=$&rel_tol trtol=$&tr_tol
 run
 meas tran t_release when v(rst_n)=$&half rise=1
 meas tran t_done when v(trim_done)=$&half rise=1

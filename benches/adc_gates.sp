@@ -17,6 +17,15 @@ guelder-sar whole ADC with the synthesised controller on transistors: 1 + 8 conv
 .csparam vddv={vdd}
 .csparam dvddv={dvdd}
 
+* simulator settings; make converge reruns the deck with these tightened
+* trtol 1, as ngspice sets by itself in decks with XSPICE devices: at its
+* default of 7 the steps grow past the comparator's regeneration.
+.param step_cap=1n rel_tol=1e-3 tr_tol=1 chg_tol=1e-14 device_bypass=1
+.csparam rel_tol={rel_tol}
+.csparam chg_tol={chg_tol}
+.csparam tr_tol={tr_tol}
+.csparam device_bypass={device_bypass}
+
 * supplies: vdd for the analog core, dvdd for the controller
 vsupply vdd 0 {vdd}
 vdsupply dvdd 0 {dvdd}
@@ -92,20 +101,20 @@ xctrl dvdd vss clk rst_n comp trim_ovr trim_in_6 trim_in_5 trim_in_4 trim_in_3 t
 * ramp. The hints are only guesses: an .ic would hold them at the ideal levels,
 * away from each buffer's own offset, and the references would then drift
 * through the conversions.
-.nodeset v(xadc.xref.vrefp_buf)=0.9 v(xadc.xref.vcm_buf)=0.6 v(xadc.xref.vrefn_buf)=0.3
+.nodeset v(xadc.vrefp)=0.9 v(xadc.vcm)=0.6 v(xadc.vrefn)=0.3
 
 * code as a voltage, for reading only
 bcode code 0 v = (v(dout_9) > dvdd/2)*512 + (v(dout_8) > dvdd/2)*256 + (v(dout_7) > dvdd/2)*128
 + + (v(dout_6) > dvdd/2)*64 + (v(dout_5) > dvdd/2)*32 + (v(dout_4) > dvdd/2)*16 + (v(dout_3) > dvdd/2)*8
 + + (v(dout_2) > dvdd/2)*4 + (v(dout_1) > dvdd/2)*2 + (v(dout_0) > dvdd/2)
 
-* device bypass: the figures here are in mW and LSB, far above its error
-.options method=gear klu bypass=1
+.options method=gear klu
 .save v(code) i(vsupply) i(vdsupply)
 * a step limit of its own, since ngspice caps every step at the print step otherwise
-.tran 50p {tread0 + 8*tconv + tper} 0 1n
+.tran 50p {tread0 + 8*tconv + tper} 0 {step_cap}
 
 .control
+option reltol=$&rel_tol trtol=$&tr_tol chgtol=$&chg_tol bypass=$&device_bypass
 run
 
 * power over conversions 1 to 8

@@ -52,6 +52,7 @@ Hsensen sense_n 0 Vholdn 1
 set num_threads=1
 echo "noise_uv is an estimate from .noise"
 save v(xtr.nodep) v(xtr.xcomp.rst) v(xtr.xcomp.latp) v(xtr.xcomp.latn) i(vholdp) v(sense_p) v(sense_n)
+save v(xcomp.latp) v(xcomp.latn) v(xcomp.set) v(xcomp.reset) v(xcomp.tail)
 
 * Integration time: from the tail switching on to the latch outputs leaving the supply
 tran 10p 12n
@@ -74,6 +75,23 @@ delete all
 alter vbiasp dc = $v_mid
 alter vbiasn dc = $v_mid
 op
+
+* The biased copy must stand for the integration: the latch undecided, so the
+* tail cut devices stay on. Abort if the operating point has a decided latch.
+let latch_low = v(xcomp.latp)
+if v(xcomp.latn) < latch_low
+  let latch_low = v(xcomp.latn)
+end
+let cut_gate = v(xcomp.set)
+if v(xcomp.reset) > cut_gate
+  let cut_gate = v(xcomp.reset)
+end
+let tail_dc = v(xcomp.tail)
+echo "biased copy: latch outputs at least $&latch_low V, tail cut gates at most $&cut_gate V, tail at $&tail_dc V"
+if cut_gate > 0.2
+  echo "biased copy: the latch has decided"
+  quit 1
+end
 let i_dc = abs(i(vholdp))
 set i_dc = "$&i_dc"
 ac lin 1 1meg 1meg

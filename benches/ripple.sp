@@ -7,6 +7,18 @@ guelder-sar reference ripple: a fixed SAR sequence, against references held at e
 .csparam conversions={conversions}
 .csparam half={vdd/2}
 
+* The long-settled run moves the comparator clock later by this much, so the
+* DAC lines switch that much earlier against every decision.
+.param settle_shift=2n
+.csparam settle_shift={settle_shift}
+
+* simulator settings; make converge reruns the deck with these tightened.
+* ngspice lowers trtol to 1 by itself when a deck holds XSPICE devices.
+.param step_cap=1n rel_tol=1e-3 tr_tol=1
+.csparam rel_tol={rel_tol}
+.csparam tr_tol={tr_tol}
+.csparam step_cap={step_cap}
+
 * supplies, clock, references at high impedance
 vsupply vdd 0 {vdd}
 vss vss 0 0
@@ -108,11 +120,12 @@ rdrv_dacn_lo_1 q_dacn_lo_1 dacn_lo_1 500
 rdrv_dacn_lo_0 q_dacn_lo_0 dacn_lo_0 500
 
 .options method=gear klu
-.save v(topp) v(topn) v(vrefp) v(vcm) v(vrefn) v(dacp_hi_7)
+.save v(topp) v(topn) v(vrefp) v(vcm) v(vrefn)
 * a step limit of its own, since ngspice caps every step at the print step otherwise
-.tran 20p {(first_clock + 16*conversions + 1)*tper} 0 1n
+.tran 20p {(first_clock + 16*conversions + 1)*tper} 0 {step_cap}
 
 .control
+option reltol=$&rel_tol trtol=$&tr_tol
 run
 let top_wave = v(topn) - v(topp)
 
@@ -192,7 +205,7 @@ let held_n4 = held_n[4]
 let held_n5 = held_n[5]
 alter @vhold_n[pwl] = [ 0 $&held_n0 $&t_move1 $&held_n0 $&t_step1 $&held_n1 $&t_move2 $&held_n1 $&t_step2 $&held_n2 $&t_move3 $&held_n2 $&t_step3 $&held_n3 $&t_move4 $&held_n3 $&t_step4 $&held_n4 $&t_move5 $&held_n4 $&t_step5 $&held_n5 ]
 let t_end = (first_clock + 16*conversions + 1)*tper
-tran 20p $&t_end 0 1n
+tran 20p $&t_end 0 $&step_cap
 let top_wave = v(topn) - v(topp)
 
 * the first run's vectors stay in its plot, tran1
@@ -222,30 +235,61 @@ end
 print ripple_uv
 print ripple_worst_uv
 
-* C7 settling in conversion 3 (code 512), with the references held so that
-* their ripple does not count: from the control edge to the last exit from a
-* band of 0.1 LSB about the value at the next decision
-let start = tran1.first_clock + 16*3
-let t_from = 1.05e-9 + (start + 6.5)*tran1.tper
-let t_next = 1.05e-9 + (start + 7)*tran1.tper
-let t_before = t_from - 0.1e-9
-let half_level = tran1.half
-meas tran t_edge when v(dacp_hi_7)=$&half_level rise=1 from=$&t_from
-meas tran v_before find top_wave at=$&t_before
-meas tran v_final find top_wave at=$&t_next
-let band = 0.1*abs(v_final - v_before)/256
-let upper = v_final + band
-let lower = v_final - band
-* a side of the band that the settling never crosses leaves its time at the edge
-let t_upper = t_edge
-let t_lower = t_edge
-meas tran t_upper when top_wave=$&upper cross=last from=$&t_edge to=$&t_next
-meas tran t_lower when top_wave=$&lower cross=last from=$&t_edge to=$&t_next
-let t_settled = t_upper
-if t_lower > t_upper
-  let t_settled = t_lower
+let t_end = (tran1.first_clock + 16*tran1.conversions + 1)*tran1.tper
+
+* top plates at each decision, references held
+let held_top = vector(30)
+let m = 0
+while m < 3
+  let start = tran1.first_clock + 16*tran1.pairs[m]
+  let i = 1
+  while i <= 10
+    let t = 1.05e-9 + (start + 5 + i)*tran1.tper
+    meas tran value find top_wave at=$&t
+    let held_top[10*m + i - 1] = value
+    let i = i + 1
+  end
+  let m = m + 1
 end
-let settle_ps = (t_settled - t_edge)*1e12
-print settle_ps
+
+* a top-plate LSB from C7's step in conversion 3 (code 512), which is 256 LSB
+let start = tran1.first_clock + 16*3
+let t_first = 1.05e-9 + (start + 6)*tran1.tper
+let t_second = 1.05e-9 + (start + 7)*tran1.tper
+meas tran v_first find top_wave at=$&t_first
+meas tran v_second find top_wave at=$&t_second
+let lsb_uv = abs(v_second - v_first)/256*1e6
+print lsb_uv
+
+* third run, references held, the comparator clock later by settle_shift: the
+* DAC has that much longer to settle before each decision, and the comparator
+* still fires, resets and loads the top plates as in the second run
+let clock_delay = 1e-9 + tran1.settle_shift
+let clock_high = tran1.tper/2 - 100e-12
+let clock_period = tran1.tper
+let clock_high_level = tran1.half*2
+alter @vclk[pulse] = [ 0 $&clock_high_level $&clock_delay 1e-10 1e-10 $&clock_high $&clock_period ]
+let t_stop = t_end + tran1.settle_shift
+let cap_third = tran1.step_cap
+tran 20p $&t_stop 0 $&cap_third
+let top_wave = v(topn) - v(topp)
+
+let top_error_lsb = 0
+let m = 0
+while m < 3
+  let start = tran1.first_clock + 16*tran1.pairs[m]
+  let i = 1
+  while i <= 10
+    let t = 1.05e-9 + (start + 5 + i)*tran1.tper + tran1.settle_shift
+    meas tran value find top_wave at=$&t
+    let error_lsb = abs(tran2.held_top[10*m + i - 1] - value)*1e6/tran2.lsb_uv
+    if error_lsb > top_error_lsb
+      let top_error_lsb = error_lsb
+    end
+    let i = i + 1
+  end
+  let m = m + 1
+end
+print top_error_lsb
 .endc
 .end

@@ -2,14 +2,21 @@ guelder-sar comparator trim: power-up search, then trip points at the kept code 
 
 .param tper=7.8125n
 .param trel=20n
-* the search ends near falling edge 46; trip-point trials start at edge 50,
-* three clocks each: top plates reset, step, decision
-.param tstart={1.05n + 50.5*tper} trials=28
+.param step_cap=50p rel_tol=1e-3 tr_tol=1 device_bypass=0
+.param diagnose=0
+* The search ends near falling edge 46. The trip-point trials follow from edge
+* 47 in the search's own timing: the top plates stay floating, and each trial
+* is one bottom-plate move and one decision a clock.
+.param tstart={1.05n + 47.5*tper} trials=21
 .csparam tper={tper}
 .csparam tstart={tstart}
 .csparam trials={trials}
 .csparam vddv={vdd}
 .csparam half={dvdd/2}
+.csparam diagnose={diagnose}
+.csparam rel_tol={rel_tol}
+.csparam tr_tol={tr_tol}
+.csparam device_bypass={device_bypass}
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -25,8 +32,8 @@ vlow low 0 0
 * vcm as the buffer delivers it, and the DAC as its top-plate capacitance
 vvcm vcm_src 0 0.6
 rvcm vcm_src vcm 10
-vbotp botp_src 0 pulse(0.6 0.6 {tstart+tper+0.5n} 100p 100p {2*tper-1n} {3*tper})
-vbotn botn_src 0 pulse(0.6 0.6 {tstart+tper+0.5n} 100p 100p {2*tper-1n} {3*tper})
+vbotp botp_src 0 pulse(0.6 0.6 {tstart+0.45n} 100p 100p 1 2)
+vbotn botn_src 0 pulse(0.6 0.6 {tstart+0.45n} 100p 100p 1 2)
 rbotp botp_src botp 50
 rbotn botn_src botn 50
 xcapp topp botp sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1 m=1
@@ -87,8 +94,8 @@ rbench_trim_2 b_trim_2 trim_2 1g
 rbench_trim_1 b_trim_1 trim_1 1g
 rbench_trim_0 b_trim_0 trim_0 1g
 rbench_trimh b_trimh trimh 1g
-vb_top_short b_top_short 0 pulse(0 {vdd} {tstart+0.1n} 100p 100p {tper-0.3n} {3*tper})
-vb_comp_en b_comp_en 0 pulse(0 {vdd} {tstart+tper+0.1n} 100p 100p {tper-0.3n} {3*tper})
+vb_top_short b_top_short 0 0
+vb_comp_en b_comp_en 0 {dvdd}
 vb_trim_6 b_trim_6 0 0
 vb_trim_5 b_trim_5 0 0
 vb_trim_4 b_trim_4 0 0
@@ -99,10 +106,16 @@ vb_trim_0 b_trim_0 0 0
 vb_trimh b_trimh 0 0
 
 .options method=gear klu
-* a step limit of its own, since ngspice caps every step at the print step otherwise
-.tran 20p {tstart + 3*trials*tper} 0 1n
+* A step cap of its own, since ngspice caps every step at the print step
+* otherwise. At 1 ns the trip points came out up to 60 uV off, because steps
+* landed past the latch's regeneration. With XSPICE devices ngspice runs at
+* trtol 1 unless xtrtol says otherwise, so tr_tol goes to xtrtol.
+.tran 20p {tstart + (trials + 36*diagnose)*tper} 0 {step_cap}
 
 .control
+option reltol=$&rel_tol xtrtol=$&tr_tol bypass=$&device_bypass
+save v(rst_n) v(trim_done) v(comp) v(topp) v(topn)
+save v(trim_out_6) v(trim_out_5) v(trim_out_4) v(trim_out_3) v(trim_out_2) v(trim_out_1) v(trim_out_0)
 let t_pause = tstart - 1e-9
 stop when time = $&t_pause
 run
@@ -151,19 +164,62 @@ alter rbench_trim_0 = 50
 alter rctrl_trimh = 1g
 alter rbench_trimh = 50
 
-* trip point by a binary search of the bottom-plate step, one trial a
-* window, first at the kept code and then at code 64
-let t_step = tstart + tper + 0.5e-9
-let width = 2*tper - 1e-9
-let period = 3*tper
-let trips = vector(2)
-let trial = 0
+* First trial: a 10 mV bottom-plate step gives the top-plate gain. The trip
+* points are then bottom-plate inputs times that gain, so whatever the floating
+* plates hold from the search counts as offset, as it does in a conversion.
+let t_before = tstart + 0.3e-9
+let t_move = tstart + 0.45e-9
+let level_p = 0.6 - 0.005
+let level_n = 0.6 + 0.005
+alter @vbotp[pulse] = [ 0.6 $&level_p $&t_move 100p 100p 1 2 ]
+alter @vbotn[pulse] = [ 0.6 $&level_n $&t_move 100p 100p 1 2 ]
+let t_read = tstart + tper - 0.1e-9
+stop when time = $&t_read
+resume
+let t_decide = tstart + 0.5*tper - 0.1e-9
+let top_diff = v(topn) - v(topp)
+meas tran diff_search find top_diff at=$&t_before
+meas tran diff_step find top_diff at=$&t_decide
+let top_gain = (diff_step - diff_search)/0.01
+let last_p = level_p
+let last_n = level_n
+let trial = 1
+
+* Bisection of the bottom-plate input, one trial a clock. Code offsets from
+* the kept code with their trimh; code 64 last. With diagnose set, trimh high
+* at the kept code and both neighbours are measured too.
+let offsets = vector(6)
+let halves = vector(6)
+let offsets[0] = 0
+let halves[0] = 0
+let cases = 2
+if diagnose > 0
+  let offsets[1] = 0
+  let halves[1] = 1
+  let offsets[2] = -1
+  let halves[2] = 0
+  let offsets[3] = 1
+  let halves[3] = 0
+  let offsets[4] = 1
+  let halves[4] = 1
+  let cases = 6
+end
+let trips = vector(6)
 let c = 0
-while c < 2
-  let code = kept
-  if c > 0
+while c < cases
+  let code = kept + offsets[c]
+  let trimh_level = vddv*halves[c]
+  let search_low = -0.002
+  let search_high = 0.002
+  let steps = 9
+  if c = cases - 1
     let code = 64
+    let trimh_level = 0
+    let search_low = -0.04
+    let search_high = 0.04
+    let steps = 11
   end
+  alter vb_trimh dc = $&trimh_level
   let level = vddv*(floor(code/64) - 2*floor(code/128))
   alter vb_trim_6 dc = $&level
   let level = vddv*(floor(code/32) - 2*floor(code/64))
@@ -178,22 +234,20 @@ while c < 2
   alter vb_trim_1 dc = $&level
   let level = vddv*(floor(code/1) - 2*floor(code/2))
   alter vb_trim_0 dc = $&level
-  let search_low = -0.04
-  let search_high = 0.04
   let step = 0
-  while step < 14
+  while step < steps
     let middle = (search_low + search_high)/2
-    let up = 0.6 + middle/2
-    let down = 0.6 - middle/2
-    alter @vbotn[pulse] = [ 0.6 $&up $&t_step 100p 100p $&width $&period ]
-    alter @vbotp[pulse] = [ 0.6 $&down $&t_step 100p 100p $&width $&period ]
-    let t_decide = tstart + (3*trial + 1.5)*tper - 50e-12
-    let t_read = tstart + 3*(trial + 1)*tper - 0.3e-9
+    let level_p = 0.6 - middle/2
+    let level_n = 0.6 + middle/2
+    let t_move = tstart + trial*tper + 0.45e-9
+    alter @vbotp[pulse] = [ $&last_p $&level_p $&t_move 100p 100p 1 2 ]
+    alter @vbotn[pulse] = [ $&last_n $&level_n $&t_move 100p 100p 1 2 ]
+    let last_p = level_p
+    let last_n = level_n
+    let t_read = tstart + (trial + 1)*tper - 0.1e-9
     stop when time = $&t_read
     resume
     meas tran decision find v(comp) at=$&t_read
-    let top_diff_wave = v(topn) - v(topp)
-    meas tran top_diff find top_diff_wave at=$&t_decide
     if decision > half
       let search_high = middle
     else
@@ -202,7 +256,12 @@ while c < 2
     let step = step + 1
     let trial = trial + 1
   end
-  let trips[c] = top_diff
+  let trips[c] = top_gain*(search_low + search_high)/2
+  if c < cases - 1
+    let trip_code = code - 0.5*halves[c]
+    let trip_now = trips[c]
+    echo "trip point at code $&trip_code: $&trip_now V on the top plates"
+  end
   let c = c + 1
 end
 
@@ -211,7 +270,8 @@ if t_done > t_pause
   quit 1
 end
 let offset_trimmed_uv = abs(trips[0])*1e6
-let offset_untrimmed_mv = abs(trips[1])*1e3
+let offset_untrimmed_mv = abs(trips[cases - 1])*1e3
+print top_gain
 print offset_trimmed_uv
 print offset_untrimmed_mv
 .endc

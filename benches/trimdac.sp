@@ -109,6 +109,41 @@ foreach c 64 0 127 63 1 126 15 16 31 32 47 48 79 80 95 96 111 112
   echo "trip point of code $c: $&trip V"
 end
 
+* trimh at code 64, searched about half a mean step below it
+alter vt6 dc = $&vsupply
+alter vt5 dc = 0
+alter vt4 dc = 0
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+alter vth dc = $&vsupply
+let guess = $trip_64 - 0.5*($trip_127 - $trip_0)/127
+let lo = guess - 1.28m
+let hi = guess + 1.28m
+set lo = "$&lo"
+set hi = "$&hi"
+let span = hi - lo
+while span > 10.5u
+  let mid = ($lo + $hi)/2
+  let vp = 0.6 + mid/2
+  let vn = 0.6 - mid/2
+  alter vinp dc = $&vp
+  alter vinn dc = $&vn
+  tran 20p 12n
+  let last = length(v(out)) - 1
+  let decision = v(out)[last]
+  if decision > vsupply/2
+    set hi = "$&mid"
+  else
+    set lo = "$&mid"
+  end
+  destroy all
+  let span = $hi - $lo
+end
+let trip_half = ($lo + $hi)/2
+echo "trip point of code 64 with trimh: $&trip_half V"
+
 * Range about the mid code, mean step, worst step at the carries
 let down = abs($trip_0 - $trip_64)
 let up = abs($trip_127 - $trip_64)
@@ -129,8 +164,12 @@ let dnl[6] = $trip_96 - $trip_95 - step
 let dnl[7] = $trip_112 - $trip_111 - step
 let dnl[8] = $trip_127 - $trip_126 - step
 let dnl_uv = 1e6*vecmax(abs(dnl))
+let half_step_uv = 1e6*abs($trip_64 - trip_half)
+let half_fraction = abs(($trip_64 - trip_half)/step)
 print range_mv
 print step_uv
 print dnl_uv
+print half_step_uv
+print half_fraction
 .endc
 .end

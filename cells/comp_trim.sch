@@ -440,131 +440,131 @@ C {lab_pin.sym} 5420 2080 0 1 {name=l327 lab=vss}
 C {lab_pin.sym} 5420 2050 0 1 {name=l328 lab=vss}
 T {units on noden} 6560 -910 0 0 0.4 0.4 {}
 T {gate on the node, source and drain on the line: a unit adds its oxide capacitance while its line is at vdd} 6560 -870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 -800 0 0 {name=MUN1[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 -800 0 0 {name=MUN1[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6620 -830 0 1 {name=l329 lab=segon_1}
 C {lab_pin.sym} 6580 -800 0 0 {name=l330 lab=noden}
 C {lab_pin.sym} 6620 -770 0 1 {name=l331 lab=segon_1}
 C {lab_pin.sym} 6620 -800 0 1 {name=l332 lab=vdd}
-T {min gate: 0.56 fF on, 0.19 fF off, one unit each side a code} 6750 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 -650 0 0 {name=MUN2[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.42/0.265: the length sets the code step, 0.52 mV at ss_cold and 0.76 mV at ff_hot. One unit each side a code.} 6750 -810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 -650 0 0 {name=MUN2[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6620 -680 0 1 {name=l333 lab=segon_2}
 C {lab_pin.sym} 6580 -650 0 0 {name=l334 lab=noden}
 C {lab_pin.sym} 6620 -620 0 1 {name=l335 lab=segon_2}
 C {lab_pin.sym} 6620 -650 0 1 {name=l336 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 -500 0 0 {name=MUN3[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 -500 0 0 {name=MUN3[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6620 -530 0 1 {name=l337 lab=segon_3}
 C {lab_pin.sym} 6580 -500 0 0 {name=l338 lab=noden}
 C {lab_pin.sym} 6620 -470 0 1 {name=l339 lab=segon_3}
 C {lab_pin.sym} 6620 -500 0 1 {name=l340 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 -350 0 0 {name=MUN4[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 -350 0 0 {name=MUN4[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6620 -380 0 1 {name=l341 lab=segon_4}
 C {lab_pin.sym} 6580 -350 0 0 {name=l342 lab=noden}
 C {lab_pin.sym} 6620 -320 0 1 {name=l343 lab=segon_4}
 C {lab_pin.sym} 6620 -350 0 1 {name=l344 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 -200 0 0 {name=MUN5[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 -200 0 0 {name=MUN5[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6620 -230 0 1 {name=l345 lab=segon_5}
 C {lab_pin.sym} 6580 -200 0 0 {name=l346 lab=noden}
 C {lab_pin.sym} 6620 -170 0 1 {name=l347 lab=segon_5}
 C {lab_pin.sym} 6620 -200 0 1 {name=l348 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 -50 0 0 {name=MUN6[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 -50 0 0 {name=MUN6[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6620 -80 0 1 {name=l349 lab=segon_6}
 C {lab_pin.sym} 6580 -50 0 0 {name=l350 lab=noden}
 C {lab_pin.sym} 6620 -20 0 1 {name=l351 lab=segon_6}
 C {lab_pin.sym} 6620 -50 0 1 {name=l352 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 100 0 0 {name=MUN7[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 100 0 0 {name=MUN7[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6620 70 0 1 {name=l353 lab=segon_7}
 C {lab_pin.sym} 6580 100 0 0 {name=l354 lab=noden}
 C {lab_pin.sym} 6620 130 0 1 {name=l355 lab=segon_7}
 C {lab_pin.sym} 6620 100 0 1 {name=l356 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 250 0 0 {name=MUN0_3[7:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 250 0 0 {name=MUN0_3[7:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6620 220 0 1 {name=l357 lab=biton_3}
 C {lab_pin.sym} 6580 250 0 0 {name=l358 lab=noden}
 C {lab_pin.sym} 6620 280 0 1 {name=l359 lab=biton_3}
 C {lab_pin.sym} 6620 250 0 1 {name=l360 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 400 0 0 {name=MUN0_2[3:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 400 0 0 {name=MUN0_2[3:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6620 370 0 1 {name=l361 lab=biton_2}
 C {lab_pin.sym} 6580 400 0 0 {name=l362 lab=noden}
 C {lab_pin.sym} 6620 430 0 1 {name=l363 lab=biton_2}
 C {lab_pin.sym} 6620 400 0 1 {name=l364 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 550 0 0 {name=MUN0_1[1:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 550 0 0 {name=MUN0_1[1:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6620 520 0 1 {name=l365 lab=biton_1}
 C {lab_pin.sym} 6580 550 0 0 {name=l366 lab=noden}
 C {lab_pin.sym} 6620 580 0 1 {name=l367 lab=biton_1}
 C {lab_pin.sym} 6620 550 0 1 {name=l368 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 700 0 0 {name=MUN0_0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 700 0 0 {name=MUN0_0 L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6620 670 0 1 {name=l369 lab=biton_0}
 C {lab_pin.sym} 6580 700 0 0 {name=l370 lab=noden}
 C {lab_pin.sym} 6620 730 0 1 {name=l371 lab=biton_0}
 C {lab_pin.sym} 6620 700 0 1 {name=l372 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 850 0 0 {name=MUNX[1:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 850 0 0 {name=MUNX[1:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6620 820 0 1 {name=l373 lab=vss}
 C {lab_pin.sym} 6580 850 0 0 {name=l374 lab=noden}
 C {lab_pin.sym} 6620 880 0 1 {name=l375 lab=vss}
 C {lab_pin.sym} 6620 850 0 1 {name=l376 lab=vdd}
 T {idle twins of the fixed and half units on nodep} 6750 840 0 0 0.2 0.2 {}
 T {units on nodep} 7760 -910 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 -800 0 0 {name=MUP1[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 -800 0 0 {name=MUP1[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 -830 0 1 {name=l377 lab=segoff_1}
 C {lab_pin.sym} 7780 -800 0 0 {name=l378 lab=nodep}
 C {lab_pin.sym} 7820 -770 0 1 {name=l379 lab=segoff_1}
 C {lab_pin.sym} 7820 -800 0 1 {name=l380 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 -650 0 0 {name=MUP2[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 -650 0 0 {name=MUP2[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 -680 0 1 {name=l381 lab=segoff_2}
 C {lab_pin.sym} 7780 -650 0 0 {name=l382 lab=nodep}
 C {lab_pin.sym} 7820 -620 0 1 {name=l383 lab=segoff_2}
 C {lab_pin.sym} 7820 -650 0 1 {name=l384 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 -500 0 0 {name=MUP3[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 -500 0 0 {name=MUP3[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 -530 0 1 {name=l385 lab=segoff_3}
 C {lab_pin.sym} 7780 -500 0 0 {name=l386 lab=nodep}
 C {lab_pin.sym} 7820 -470 0 1 {name=l387 lab=segoff_3}
 C {lab_pin.sym} 7820 -500 0 1 {name=l388 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 -350 0 0 {name=MUP4[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 -350 0 0 {name=MUP4[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 -380 0 1 {name=l389 lab=segoff_4}
 C {lab_pin.sym} 7780 -350 0 0 {name=l390 lab=nodep}
 C {lab_pin.sym} 7820 -320 0 1 {name=l391 lab=segoff_4}
 C {lab_pin.sym} 7820 -350 0 1 {name=l392 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 -200 0 0 {name=MUP5[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 -200 0 0 {name=MUP5[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 -230 0 1 {name=l393 lab=segoff_5}
 C {lab_pin.sym} 7780 -200 0 0 {name=l394 lab=nodep}
 C {lab_pin.sym} 7820 -170 0 1 {name=l395 lab=segoff_5}
 C {lab_pin.sym} 7820 -200 0 1 {name=l396 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 -50 0 0 {name=MUP6[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 -50 0 0 {name=MUP6[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 -80 0 1 {name=l397 lab=segoff_6}
 C {lab_pin.sym} 7780 -50 0 0 {name=l398 lab=nodep}
 C {lab_pin.sym} 7820 -20 0 1 {name=l399 lab=segoff_6}
 C {lab_pin.sym} 7820 -50 0 1 {name=l400 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 100 0 0 {name=MUP7[15:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 100 0 0 {name=MUP7[15:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 70 0 1 {name=l401 lab=segoff_7}
 C {lab_pin.sym} 7780 100 0 0 {name=l402 lab=nodep}
 C {lab_pin.sym} 7820 130 0 1 {name=l403 lab=segoff_7}
 C {lab_pin.sym} 7820 100 0 1 {name=l404 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 250 0 0 {name=MUP0_3[7:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 250 0 0 {name=MUP0_3[7:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 220 0 1 {name=l405 lab=bitoff_3}
 C {lab_pin.sym} 7780 250 0 0 {name=l406 lab=nodep}
 C {lab_pin.sym} 7820 280 0 1 {name=l407 lab=bitoff_3}
 C {lab_pin.sym} 7820 250 0 1 {name=l408 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 400 0 0 {name=MUP0_2[3:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 400 0 0 {name=MUP0_2[3:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 370 0 1 {name=l409 lab=bitoff_2}
 C {lab_pin.sym} 7780 400 0 0 {name=l410 lab=nodep}
 C {lab_pin.sym} 7820 430 0 1 {name=l411 lab=bitoff_2}
 C {lab_pin.sym} 7820 400 0 1 {name=l412 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 550 0 0 {name=MUP0_1[1:0] L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 550 0 0 {name=MUP0_1[1:0] L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 520 0 1 {name=l413 lab=bitoff_1}
 C {lab_pin.sym} 7780 550 0 0 {name=l414 lab=nodep}
 C {lab_pin.sym} 7820 580 0 1 {name=l415 lab=bitoff_1}
 C {lab_pin.sym} 7820 550 0 1 {name=l416 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 700 0 0 {name=MUP0_0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 700 0 0 {name=MUP0_0 L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 670 0 1 {name=l417 lab=bitoff_0}
 C {lab_pin.sym} 7780 700 0 0 {name=l418 lab=nodep}
 C {lab_pin.sym} 7820 730 0 1 {name=l419 lab=bitoff_0}
 C {lab_pin.sym} 7820 700 0 1 {name=l420 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 850 0 0 {name=MUPF L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 850 0 0 {name=MUPF L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 820 0 1 {name=l421 lab=vdd}
 C {lab_pin.sym} 7780 850 0 0 {name=l422 lab=nodep}
 C {lab_pin.sym} 7820 880 0 1 {name=l423 lab=vdd}
 C {lab_pin.sym} 7820 850 0 1 {name=l424 lab=vdd}
 T {always on, balances code 64} 7950 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 1000 0 0 {name=MUPH L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 1000 0 0 {name=MUPH L=0.265 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7820 970 0 1 {name=l425 lab=half_on}
 C {lab_pin.sym} 7780 1000 0 0 {name=l426 lab=nodep}
 C {lab_pin.sym} 7820 1030 0 1 {name=l427 lab=half_on}

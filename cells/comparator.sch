@@ -51,21 +51,21 @@ T {integrating stage} 360 -910 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=MT L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -830 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 380 -800 0 0 {name=l26 lab=rst}
-C {lab_pin.sym} 420 -770 0 1 {name=l27 lab=tail}
+C {lab_pin.sym} 420 -770 0 1 {name=l27 lab=tail_src}
 C {lab_pin.sym} 420 -800 0 1 {name=l28 lab=vdd}
-T {lvt 4/0.5: limits the tail to 0.27 / 0.40 / 0.52 mA (ss_cold / tt / ff_hot)} 550 -810 0 0 0.2 0.2 {}
+T {lvt 4/0.5 limits the tail current. Wider, the first stage overpowers the latch at ff_hot and the SR latch repeats the last decision.} 550 -810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -650 0 0 {name=M1 L=0.35 W=230 nf=23 mult=1 ad=34.8 as=34.8 pd=246.96 ps=246.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -680 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 380 -650 0 0 {name=l30 lab=inp}
 C {lab_pin.sym} 420 -620 0 1 {name=l31 lab=nodep}
-C {lab_pin.sym} 420 -650 0 1 {name=l32 lab=tail}
-T {lvt 230/0.35, 23 fingers, well on tail: gm/Id 15 at ss_cold, 10 at ff_hot} 550 -660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -650 0 1 {name=l32 lab=vdd}
+T {lvt 230/0.35, 23 fingers. Wells on vdd: with the wells on the tail the tail swing reached the top plates through the gate-well capacitance.} 550 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=M2 L=0.35 W=230 nf=23 mult=1 ad=34.8 as=34.8 pd=246.96 ps=246.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -530 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 380 -500 0 0 {name=l34 lab=inn}
 C {lab_pin.sym} 420 -470 0 1 {name=l35 lab=noden}
-C {lab_pin.sym} 420 -500 0 1 {name=l36 lab=tail}
-T {pair width also sets the trim step, 0.49 mV at ss_cold and 0.74 mV at ff_hot} 550 -510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -500 0 1 {name=l36 lab=vdd}
+T {The drains are most of the integration node, so the pair width also sets the trim step.} 550 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -350 0 0 {name=MR1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -380 0 1 {name=l37 lab=nodep}
 C {lab_pin.sym} 380 -350 0 0 {name=l38 lab=rst}
@@ -77,6 +77,24 @@ C {lab_pin.sym} 420 -230 0 1 {name=l41 lab=noden}
 C {lab_pin.sym} 380 -200 0 0 {name=l42 lab=rst}
 C {lab_pin.sym} 420 -170 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 420 -200 0 1 {name=l44 lab=vss}
+T {tail cut and reset} 360 120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MC1 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=1.16 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 170 0 1 {name=l141 lab=tail_src}
+C {lab_pin.sym} 380 200 0 0 {name=l142 lab=set}
+C {lab_pin.sym} 420 230 0 1 {name=l143 lab=tail_cut}
+C {lab_pin.sym} 420 200 0 1 {name=l144 lab=vdd}
+T {The tail current stops as soon as the latch has decided, so the drains and the tail never swing to vdd under the floating top plates.} 550 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 350 0 0 {name=MC2 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=1.16 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 320 0 1 {name=l145 lab=tail_cut}
+C {lab_pin.sym} 380 350 0 0 {name=l146 lab=reset}
+C {lab_pin.sym} 420 380 0 1 {name=l147 lab=tail}
+C {lab_pin.sym} 420 350 0 1 {name=l148 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MTR L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 470 0 1 {name=l149 lab=tail}
+C {lab_pin.sym} 380 500 0 0 {name=l150 lab=rst}
+C {lab_pin.sym} 420 530 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 420 500 0 1 {name=l152 lab=vss}
+T {The tail is held at vss in reset, so every cycle starts alike. A floating tail discharged through the pair and dragged the floating top plates down by up to 0.45 V.} 550 490 0 0 0.2 0.2 {}
 T {latch stage} 1460 -910 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -800 0 0 {name=MR3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -830 0 1 {name=l45 lab=vdd}

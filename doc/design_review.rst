@@ -148,3 +148,105 @@ the part that will cover a row once it exists; those parts stand in
        each corner from transistor runs of the bootswitch, rail TG and
        capacitors at several levels and slopes.
      - Not yet built: the model.
+   * - V1
+     - ``adc_gates`` at tt with the synthesised controller on transistors
+       read 6.7 LSB of code error against 0.44 LSB for the same core with the
+       RTL controller. With a 1 ns step cap 12 of 90 decisions at residues of
+       3.4 to 6.9 mV were misread.
+     - Serious
+     - The transient stepped over the comparator's regeneration. ngspice
+       lowers trtol from 7 to 1 by itself in decks with XSPICE devices, so
+       the d_cosim decks resolved the decisions and the gate-level deck,
+       which has none, did not. ``adc_gates`` now sets trtol 1 itself. Each
+       deck whose figure rests on decisions carries its simulator settings
+       in one parameter line, and ``make converge`` reruns it with half the
+       step cap and tighter tolerances.
+     - Row ``function_gates`` (``adc_gates.code_error_lsb``, tt). The
+       tighter reruns of ``adc``, ``adc_gates`` and ``ripple`` are not yet
+       made and stand in ``signoff/pending`` (see the convergence record).
+   * - V2
+     - Every evaluation lifted the floating top plates' common mode by about
+       0.36 V in the whole-ADC benches (551 mV in the comparator bench), as
+       the floating tail and the pair's wells on it dragged the gates.
+     - Serious
+     - The pair's wells sit on vdd, an NMOS holds the tail at vss in reset,
+       and two PMOS in series with the tail stop its current once the latch
+       has decided.
+     - ``comparator`` bench at every corner, rows ``comparator_min_input``,
+       ``comparator_hysteresis`` and ``comparator_kick`` with its goal.
+   * - V3
+     - Worst trimmed offsets of 0.63 to 0.78 of a step at the three corners,
+       above the half step that a rounding search leaves.
+     - Serious
+     - The trip-point trials now run in the search's own timing on floating
+       plates. They showed trimh moving the trip point by 0.67 of a step
+       instead of 0.5.
+     - ``trim`` bench (``offset_trimmed_uv``) at every corner with 20
+       samples, and ``offset_trimmed_quick`` with the trimh fault.
+   * - V4
+     - ``settle_ps`` read 2723, 1867 and 2870 ps at tt, ss_cold and ff_hot,
+       the reverse of an RC's order, since its band of 0.1 LSB was tens of uV
+       and the comparator drifted the floating plates.
+     - Serious
+     - Replaced by the top-plate error at each decision instant against a
+       run whose DAC edges come 2 ns earlier, references held, in top-plate
+       LSB, with the controller's output delay in the DAC edges.
+     - Row ``dac_settling`` (``ripple.top_error_lsb`` at most 0.1 LSB, every
+       corner).
+   * - V5
+     - Margins of 1%, 2% and 8% (offset_trimmed at ff_hot, trim_range at
+       ss_cold, ripple_worst at ff_hot), and no crossed corner ever run.
+     - Serious
+     - Outer decaps of 367 pF (100 units) in place of 301 pF. The crossed
+       corners are a configuration of their own,
+       ``signoff/crossed/crossed.toml``, run bench by bench by ``make
+       crossed``.
+     - The crossed-corner table ``doc/crossed_corners.md``. The margins
+       reached are in the README's results.
+   * - V6
+     - CI time: the trim rows ran 63 transients of 75 to 103 s.
+     - Minor
+     - Shorter trim trials. The drawn core keeps its tails at the bias's
+       finger width, so it extracts 520 MOS devices, not 250.
+     - The wall time of each ``.ci/run``, recorded in the README.
+   * - V7
+     - ripple_worst at ff_hot (537 uV) twice its charge budget (270 uV).
+     - Serious
+     - The ripple bench's two runs decide alike at all 30 measured
+       instants at tt and ff_hot, and the top-plate values 80 ps before each
+       edge match those at it, so the excess is real reference movement.
+       After the kick fix raised the top-plate gain, the figure reached
+       601 uV, and the outer decaps grew to 100 units.
+     - Row ``ripple_worst`` and its goal at every corner, and the failure
+       note "Worst-case ripple at ff_hot".
+   * - D1
+     - ``cells/refbuf.spice`` instantiates its leaves without defining them,
+       so LVS and extraction of the drawn core would fail.
+     - Serious
+     - The leaves stay listed in both configurations, so the schematic that
+       LVS reads defines them.
+     - ``lvs`` in ``signoff/refbuf.toml`` (452 devices and 8 ports match).
+   * - D2
+     - The kit's MIM generator puts a contact beside each plate, which breaks
+       a 32 um pitch for stacked units.
+     - Serious
+     - Painted capm and cap2m units, one M4 sheet an array, M3 tied to M5
+       only at the array's west edge.
+     - ``drc`` in ``signoff/refbuf.toml``.
+   * - D3
+     - The OTAs as drawn in the schematic (100 fingers a pair) would add
+       about 800 devices to every whole-ADC run.
+     - Serious
+     - Pairs and mirrors drawn with 25 um fingers. The tails keep 2.5 um
+       fingers, since the mirror ratio follows finger width, so the core
+       extracts 520 MOS devices.
+     - ``pex`` in ``signoff/refbuf.toml``, and the ripple bench's CPU time
+       on the extracted core (in ``signoff/pending``).
+   * - D4
+     - The estimated reference route sat inside ``refbuf.spice``, so it
+       would drop out once refbuf is extracted.
+     - Minor
+     - The 10 ohm and 60 fF route sits at the reference inputs of
+       ``cells/cdac.spice``, the stability bench adds it by hand, and
+       nodesets name nets outside the core.
+     - ``stability`` in both configurations, ``ripple`` and ``adc``.

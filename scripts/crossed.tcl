@@ -63,14 +63,21 @@ proc crossed::start {config outdir corner bench} {
 }
 
 proc crossed::run_all {config outdir workers corners benches} {
+    # a run that left its log and table is kept, so that a long sweep can be
+    # finished in parts; delete OUTDIR to start afresh
     set jobs {}
+    set exits [dict create]
     foreach corner $corners {
         foreach bench $benches {
-            lappend jobs [list $corner $bench]
+            set folder [file join $outdir $corner $bench]
+            if {[file exists $folder.log] && [file exists [file join $folder spec table.md]]} {
+                dict set exits [list $corner $bench] 0
+            } else {
+                lappend jobs [list $corner $bench]
+            }
         }
     }
     set running {}
-    set exits [dict create]
     while {[llength $jobs] > 0 || [dict size $running] > 0} {
         while {[llength $jobs] > 0 && [dict size $running] < $workers} {
             set jobs [lassign $jobs job]

@@ -16,8 +16,10 @@ set codes {512 511 511 512 0 160}
 set first_clock 4
 set period 7.8125e-9
 set lsb [expr {1.2 / 1024}]
-# flop clock-to-output after the falling edge
-set delay 150e-12
+# The controller's outputs are valid 1.5 ns after the falling edge at the
+# slow library. The lines start 1.4 ns after it, so that with the bridge edge
+# and the 500 ohm drive they cross half way near 1.5 ns at every corner.
+set delay 1.4e-9
 
 proc falling {n} {
     global period
