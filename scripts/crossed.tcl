@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Runs each block's shortest bench at the crossed corners and tabulates what
-# signoff sim printed and judged.
+# Runs each block's shortest bench once, without mismatch, at the crossed
+# corners and tabulates what signoff sim printed and judged.
 #
 #   tclsh scripts/crossed.tcl CONFIG OUTDIR WORKERS TABLE CORNER,... BENCH,...
 
@@ -57,7 +57,7 @@ proc crossed::start {config outdir corner bench} {
     set folder [file join $outdir $corner $bench]
     file delete -force $folder
     file mkdir [file dirname $folder]
-    set pipe [open [list | signoff sim $config $bench --corner $corner --out $folder 2>@1]]
+    set pipe [open [list | signoff sim $config $bench --corner $corner --samples 0 --out $folder 2>@1]]
     fconfigure $pipe -blocking 0
     return [list $pipe [open $folder.log w]]
 }
