@@ -14,7 +14,7 @@ RTL := rtl/sar_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all views netlists rtl synth stimulus convert crossed test unit signoff pending clean
+.PHONY: all views netlists rtl synth stimulus convert function_mismatch crossed test unit signoff pending clean
 
 all: views convert
 
@@ -54,6 +54,10 @@ convert: views
 	signoff sim signoff/sar.toml adc --corner tt --out build/convert
 	@echo "index input_volts code:"
 	@grep '^conversion' build/convert/spec/adc/tt/run.log
+
+# the whole ADC with four fixed-seed mismatch samples at tt, outside CI
+function_mismatch: views
+	signoff sim signoff/sar.toml adc --corner tt --samples 4 --out build/function_mismatch
 
 # each block's shortest bench at the crossed corners, outside CI
 CROSSED_CORNERS := ff_hot_lowv,ss_cold_rc_low,ff_hot_rc_high,sf,fs

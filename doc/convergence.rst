@@ -86,6 +86,84 @@ the controller's output buffers on transistors and the comparator of that
 day, and ``ripple`` 22.5 CPU-minutes for its three transients. Neither
 tighter run was made yet.
 
+Trim and comparator benches
+---------------------------
+
+These two were rerun by hand with ``signoff sim ... --samples 0`` and
+``--at`` overrides of their settings lines, not through ``make converge``:
+the trim bench at half its 50 ps step cap with a quarter of its reltol, the
+comparator bench at half its 40 ps cap (at ff_hot also with a quarter of
+reltol and half of its trtol). All are nominal runs on the schematic with the
+kick-bounded comparator and the 0.265 um trim units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 14 14 14 18
+
+   * - Bench, corner
+     - Figure
+     - Own settings
+     - Tighter run
+     - Allowed move
+     - Verdict
+   * - trim, tt
+     - ``offset_trimmed_uv``
+     - 13.8 uV
+     - 8.3 uV
+     - 57 uV
+     - converged
+   * - trim, tt
+     - ``trim_cycles``
+     - 44.207
+     - 44.206
+     - 2.0
+     - converged
+   * - trim, ff_hot
+     - ``offset_trimmed_uv``
+     - 12.61 uV
+     - 12.61 uV
+     - 57 uV
+     - converged
+   * - comparator, tt
+     - ``cm_kick_mv``
+     - 18.28 mV
+     - 18.41 mV
+     - 8.2 mV
+     - converged (step cap only)
+   * - comparator, tt
+     - ``min_input_uv``
+     - 7.03 uV
+     - 5.47 uV
+     - 28.6 uV
+     - converged (step cap only)
+   * - comparator, ff_hot
+     - ``cm_kick_mv``
+     - 32.6 mV
+     - 34.5 mV
+     - 6.7 mV
+     - converged
+   * - comparator, ff_hot
+     - ``hysteresis_uv``
+     - 2.96 uV
+     - 0 uV
+     - 11.4 uV
+     - converged
+   * - comparator, ff_hot
+     - ``min_input_uv``
+     - 30.3 uV
+     - 20.0 uV
+     - 26.3 uV
+     - converged
+   * - comparator, ff_hot
+     - ``decision_ns``
+     - 1.455 ns
+     - 1.469 ns
+     - 5%
+     - converged
+
+The allowed move is a tenth of the margin to the row's limit, or 5% of a
+figure with no limit.
+
 Gate-level bench
 ----------------
 
