@@ -18,9 +18,10 @@ guelder-sar whole ADC with the synthesised controller on transistors: 1 + 8 conv
 .csparam dvddv={dvdd}
 
 * simulator settings; make converge reruns the deck with these tightened
-* trtol 1, as ngspice sets by itself in decks with XSPICE devices: at its
-* default of 7 the steps grow past the comparator's regeneration.
-.param step_cap=1n rel_tol=1e-3 tr_tol=1 chg_tol=1e-14 device_bypass=1
+* At trtol 7 the steps grow past the comparator's regeneration and some
+* decisions are misread. trtol 1, as ngspice sets by itself in decks with
+* XSPICE devices, took over 75 CPU-minutes, which CI cannot afford.
+.param step_cap=1n rel_tol=1e-3 tr_tol=7 chg_tol=1e-14 device_bypass=1
 .csparam rel_tol={rel_tol}
 .csparam chg_tol={chg_tol}
 .csparam tr_tol={tr_tol}

@@ -190,8 +190,8 @@ tried so far, all at tt with the same stimulus:
      - 65
      - codes 37 to 986, 0.31 LSB, as the d_cosim controller
    * - 1 ns cap, trtol 1, bypass
-     - over 42
-     - not finished when this record was written
+     - over 75
+     - not finished, in a clean-clone CI run with the kick-bounded comparator
    * - 1 ns cap, trtol 7, chgtol 1e-16, bypass
      - over 33
      - stopped unfinished, already over 20 CPU-minutes

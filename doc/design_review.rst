@@ -157,11 +157,13 @@ the part that will cover a row once it exists; those parts stand in
      - The transient stepped over the comparator's regeneration. ngspice
        lowers trtol from 7 to 1 by itself in decks with XSPICE devices, so
        the d_cosim decks resolved the decisions and the gate-level deck,
-       which has none, did not. ``adc_gates`` now sets trtol 1 itself. Each
+       which has none, did not. trtol 1 in ``adc_gates`` ran over 75
+       CPU-minutes without finishing, so the deck keeps trtol 7 for now. Each
        deck whose figure rests on decisions carries its simulator settings
        in one parameter line, and ``make converge`` reruns it with half the
        step cap and tighter tolerances.
-     - Row ``function_gates`` (``adc_gates.code_error_lsb``, tt). The
+     - Row ``function_gates`` (``adc_gates.code_error_lsb``, tt), open in
+       ``signoff/pending``. The
        tighter reruns of ``adc``, ``adc_gates`` and ``ripple`` are not yet
        made and stand in ``signoff/pending`` (see the convergence record).
    * - V2

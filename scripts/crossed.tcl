@@ -116,8 +116,14 @@ proc crossed::write_table {path outdir corners benches exits} {
                 incr failures
                 continue
             }
-            set figures [crossed::read_figures $folder.log $bench $corner]
-            set text [join [lmap {name value} $figures {format "%s %s" $name $value}] ", "]
+            # a run that signoff stopped (a time-out) prints no figures; its
+            # rows still stand in the table, as signoff judged them
+            if {[catch {crossed::read_figures $folder.log $bench $corner} figures]} {
+                set text "no figures ($figures)"
+                incr failures
+            } else {
+                set text [join [lmap {name value} $figures {format "%s %s" $name $value}] ", "]
+            }
             set rows [crossed::read_table [file join $folder spec table.md]]
             if {[llength $rows] == 0} {
                 lappend out "| $corner | $bench | $text | | | | no row |"

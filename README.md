@@ -6,7 +6,8 @@ plates of two binary MIM arrays, converts with Vcm-based switching against
 900, 600 and 300 mV from three on-chip reference buffers, and trims its
 comparator's offset at every power-up before the first code. The full scale
 is 1.2 Vpp differential, so one LSB is 1.17 mV, and a conversion takes 16
-clocks of a 128 MHz clock.
+clocks of a 128 MHz clock. The reference buffers and their decaps are drawn
+(`layout/refbuf.tcl`); everything else is schematic.
 
 ```
  vinp --[bootswitch]--> railp --[dac_switch x9]--> cap_array P --> topp --+
@@ -22,54 +23,89 @@ clocks of a 128 MHz clock.
 
 ## Results
 
-Every figure below comes from the schematic: the leaf cells netlisted from
-their xschem schematics, with junction areas and estimated wire loads, and
-nothing drawn or extracted yet. They were made by `make test` (`signoff run
-signoff/sar.toml`) on a clean clone of commit c7de30f, which ended SIGNOFF
-OPEN after 36 minutes on 8 cores, at tt (1.8 V, 27 C),
+The figures below were made by `make test` on a clean clone of commit
+8f14173 (its later commits change the crossed-corner runner, the docs, the pending list and one make target), which ran `signoff run` on `signoff/sar.toml` and
+`signoff/refbuf.toml` side by side. The reference ripple, settling and
+stability rows run on the extracted reference core (capacitance only) with
+the schematic DAC and comparator. Every other figure comes from the
+schematic: the leaf cells netlisted from their xschem schematics, with
+junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C),
 ss_cold (1.71 V, -20 C, R and C high) and ff_hot (1.89 V, 85 C, R and C low).
 Offsets are the worst of 20 fixed-seed mismatch samples at each corner.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| function_tt, function | adc.code_error_lsb, after a best-fit gain and offset | at most 2 LSB | 0.44 | 0.50 | 0.29 |
-| | adc.fs_vpp, full scale from the fit | | 1.188 V | 1.186 V | 1.193 V |
-| ref_ripple | ripple.ripple_uv, mid-scale pair | at most 586 uV | 163 | 167 | 204 |
-| ripple_worst (project row) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 451 | 449 | 537 |
-| | ripple.settle_ps, C7 to 0.1 LSB, references held | | 2723 | 1867 | 2870 |
-| offset_trimmed | trim.offset_trimmed_uv | at most 586 uV | 382 | 330 | 579 |
-| offset_untrimmed | trim.offset_untrimmed_mv (reported) | | 13.7 | 10.9 | 18.6 |
-| trim_time | trim.trim_cycles | at most 64 | 44.2 | 44.2 | 44.2 |
-| trim_range | trimdac.range_mv | at least 30 mV | 38.5 | 30.6 | 46.8 |
-| | trimdac.step_uv, trimdac.dnl_uv | | 611, 22 | 486, 15 | 743, 26 |
-| comparator_noise | noise.noise_uv, estimated from .noise | at most 350 uV | 114 | 81 | 163 |
-| stability_900, _600, _300 | stability.pm_*_deg | at least 60 deg | 90.9, 90.9, 91.7 | 91.0, 91.1, 91.7 | 90.8, 90.7, 92.0 |
-| power | adc_gates.power_mw, with the synthesised controller | at most 3 mW | 2.26 | | |
-| sndr, sndr_stretch, model_agreement | on the real-number model | | not built | | |
-| logic_bench, logic_reset, flow rows | controller bench and OpenROAD flow | | not built | | |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|---|
+| function_tt, function | adc.code_error_lsb, after a best-fit gain and offset | at most 2 LSB | 0.57 | 1.70 | 0.77 | schematic |
+| | adc.fs_vpp, full scale from the fit | | 1.185 V | 1.177 V | 1.192 V | schematic |
+| function_gates (project) | adc_gates.code_error_lsb, synthesised controller on transistors | at most 2 LSB | not finished | | | schematic |
+| power | adc_gates.power_mw | at most 3 mW | not finished | | | schematic |
+| ref_ripple | ripple.ripple_uv, mid-scale pair | at most 586 uV | 158 | 131 | 202 | extracted core |
+| ripple_worst (project) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 376 | 309 | 474 | extracted core |
+| dac_settling (project) | ripple.top_error_lsb, against DAC edges 2 ns earlier | at most 0.1 LSB | 0.021 | 0.039 | 0.038 | extracted core |
+| offset_trimmed | trim.offset_trimmed_uv | at most 586 uV | 267 | 242 | 370 | schematic |
+| offset_untrimmed | trim.offset_untrimmed_mv (reported) | | 4.8 | 4.2 | 6.0 | schematic |
+| trim_time | trim.trim_cycles | at most 64 | 44.2 | 44.2 | 44.2 | schematic |
+| trim_range | trimdac.range_mv | at least 30 mV | 40.0 | 32.7 | 47.7 | schematic |
+| | trimdac.step_uv, dnl_uv, half_fraction | | 636, 34, 0.49 | 519, 29, 0.49 | 757, 42, 0.49 | schematic |
+| comparator_noise | noise.noise_uv, estimated from .noise | at most 350 uV | 86 | 62 | 123 | schematic |
+| comparator_min_input (project) | comparator.min_input_uv, right decision after either sign | at most 293 uV | 7.0 | 7.3 | 30.3 | schematic |
+| comparator_hysteresis (project) | comparator.hysteresis_uv | at most 117 uV | 1.6 | 1.6 | 3.0 | schematic |
+| comparator_kick (project) | comparator.cm_kick_mv, common mode on the floating top plates | at most 100 mV | 18.3 | 12.6 | 32.6 | schematic |
+| | comparator.decision_ns, 0.3 mV input (plan: 1.5 ns) | | 2.06 | 3.20 | 1.46 | schematic |
+| stability_900, _600, _300 | stability.pm_*_deg | at least 60 deg | 90.9, 90.8, 91.8 | 91.0, 91.0, 91.7 | 90.8, 90.6, 92.0 | extracted core |
+| sndr, sndr_stretch, model_agreement | on the real-number model | | not built | | | |
+| logic_bench, logic_reset, flow rows | controller bench and OpenROAD flow | | not built | | | |
 
-The power splits into 2.01 mW from vdd (buffers, comparator, DAC drivers) and
-0.25 mW from dvdd (the controller). Rows that are not built, and figures that
-miss a target of the plan, are listed with their reasons in
-`signoff/pending`, which CI prints.
+The ss_cold code error (1.70 LSB) holds its row with little margin. Its end
+codes are 0 and 1023: the full scale there is 1.177 Vpp, just under the
+staircase's 1.18 V span, because the buffers' offsets narrow vrefp - vrefn
+(the stability bench reads vrefp 2.8 mV low and vrefn 8.1 mV high at
+ss_cold).
 
-Two results deserve a word. The worst trimmed offset at ff_hot (579 uV) sits
-close to its limit and well above half a trim step (371 uV), which points to
-a search that can end on a neighbouring code. That is not analysed yet. With
-the synthesised controller on transistors, the `adc_gates` codes lie up to
-6.7 LSB from the fit line at tt, while the same analog core with the RTL
-controller stays within 0.44 LSB. That cause is still open too, and is
-listed in `signoff/pending`.
+The drawn core on its own (`signoff/refbuf.toml`) passes DRC (the kit's
+KLayout deck and Magic's rules), LVS (452 devices and 8 ports), extraction
+and its three stability rows at every corner, and its planted fault (the
+900 mV decap's two MIM layers in series) fails LVS as it must. It measures
+577 x 583 um (0.336 mm2). See `doc/refbuf_layout.rst`.
+
+Rows that are not built, and figures that miss a target of the plan, are
+listed with their reasons in `signoff/pending`, which CI prints. The
+crossed corners (fast and hot at 1.71 V, slow and cold with R and C low,
+fast and hot with R and C high, sf and fs) are in `doc/crossed_corners.md`,
+made by `make crossed`.
+
+### Bench cost
+
+CPU-minutes a run, from the file times of the same CI run on 8 cores, where
+every core was busy, so they are close to CPU time.
+
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| adc | 3 | 57 to 62 |
+| adc_gates | 1 | over 75 at trtol 1 (not finished); the deck is back at trtol 7 |
+| ripple (extracted core) | 3 | 33 |
+| trimdac | 3 | 13 |
+| comparator | 3 | 3.6 |
+| trim | 63 | 2.0 |
+| noise | 3 | 0.4 |
+| stability | 3 | 0.1 |
+| `signoff/refbuf.toml`, whole run | 1 | about 2 |
+
+The whole `.ci/run` had run for over 100 minutes of wall time when this was
+written, with the gate-level bench still going, far over the 30-minute aim
+and the 45-minute bound, mostly because of `adc`, `adc_gates` and `ripple`
+(listed in `signoff/pending`).
 
 ## Getting started
 
 The build needs the tools of this machine's image (ngspice, xschem, Icarus
-Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`) and `signoff`, the
+Verilog, Yosys, Magic, the klayout Python module of `$PYTHON_EXE` for the
+layout picture, the SKY130 PDK under `$PDK_ROOT`) and `signoff`, the
 project's sign-off command. Two commands do all the set-up and checking:
 
 ```
-make        # netlists, controller views, and one typical whole-ADC conversion with its codes
-make test   # everything from source, the measurement tests, signoff on every configuration, the pending list
+make        # netlists, controller views, the drawn reference core, and one typical whole-ADC conversion with its codes
+make test   # everything from source, the measurement tests, signoff on both configurations side by side, the pending list
 ```
 
 `signoff` is a tool that the project needs, not part of it. Its last line is
@@ -81,12 +117,13 @@ that everything that failed is listed in `signoff/pending` with its reason.
 | Folder | Contents |
 |---|---|
 | `cells/` | Leaf cells as xschem schematics, and the SPICE levels above them (`cdac`, `refbuf`, `sar_comp`, `sar_analog`) |
+| `layout/` | The Magic Tcl script that draws the reference core, and its picture script |
 | `rtl/` | The controller `sar_ctrl.sv` and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one for each figure family |
-| `scripts/` | Synthesis, the gate-netlist writer, the ripple stimulus and the code fit (Tcl) |
-| `signoff/` | The locked limits, the configuration and the pending list |
-| `tests/` | tcltest tests of the project's own measurements |
-| `doc/` | The design review table and notes on design failures |
+| `scripts/` | Synthesis, the gate-netlist writer, the ripple stimulus, the code fit, the convergence and crossed-corner runners (Tcl) |
+| `signoff/` | The locked limits, the two configurations (`sar`, and `refbuf` for the drawn core), the crossed corners and the pending list |
+| `tests/` | tcltest tests of the project's own measurements, and the planted faults |
+| `doc/` | The design review table, the layout notes, the convergence record, the crossed corners, and notes on design failures |
 
 ## Operation
 
