@@ -23,8 +23,9 @@ with a truncation-error estimate seven times looser.
 
 A 50 ps cap with bypass gave 1.58 LSB, and a 20 ps cap without bypass gave
 exactly the d_cosim controller's codes (37 to 986, 0.31 LSB) at
-65 CPU-minutes. The gate-level deck now sets trtol to 1, as the d_cosim deck
-gets it, with device bypass and the 1 ns cap. The run costs and the check
-against the 20 ps codes are in the convergence record (section "Gate-level
-bench"). Every bench whose figure rests on decisions is now rerun once with
+65 CPU-minutes. trtol 1, as the d_cosim deck gets it, with device bypass
+and the 1 ns cap ran over 75 CPU-minutes at tt without finishing, so the
+gate-level deck still runs at trtol 7 and its code row stays open. The run
+costs are in the convergence record (section "Gate-level bench"), and the
+check against the 20 ps codes is not made yet. Every bench whose figure rests on decisions is now rerun once with
 half its step cap and tighter tolerances (``make converge``).
