@@ -56,14 +56,17 @@ convert: views
 	@grep '^conversion' build/convert/spec/adc/tt/run.log
 
 # the whole ADC with four fixed-seed mismatch samples at tt, outside CI
+MISMATCH_WORKERS ?= 4
 function_mismatch: views
-	signoff sim signoff/sar.toml adc --corner tt --samples 4 --out build/function_mismatch
+	rm -rf build/function_mismatch
+	signoff sim -j $(MISMATCH_WORKERS) signoff/sar.toml adc --corner tt --samples 4 --out build/function_mismatch
 
 # each block's shortest bench at the crossed corners, outside CI
-CROSSED_CORNERS := ff_hot_lowv,ss_cold_rc_low,ff_hot_rc_high,sf,fs
-CROSSED_BENCHES := stability,trimdac,noise,comparator,trim,ripple,adc
+CROSSED_CORNERS ?= ff_hot_lowv,ss_cold_rc_low,ff_hot_rc_high,sf,fs
+CROSSED_BENCHES ?= stability,trimdac,noise,comparator,trim,ripple,adc
+CROSSED_WORKERS ?= 8
 crossed: views
-	$(TCLSH) scripts/crossed.tcl signoff/crossed/crossed.toml build/crossed 8 \
+	$(TCLSH) scripts/crossed.tcl signoff/crossed/crossed.toml build/crossed $(CROSSED_WORKERS) \
 	  doc/crossed_corners.md $(CROSSED_CORNERS) $(CROSSED_BENCHES)
 
 unit:
@@ -90,11 +93,13 @@ clean:
 	rm -rf build
 
 # each bench of CONVERGE_BENCHES with its own settings and with half its step
-# cap and tighter tolerances, three runs at a time (about 3 hours at tt)
-CONVERGE_BENCHES ?= adc adc_gates ripple
+# cap and tighter tolerances, at tt without mismatch, CONVERGE_WORKERS runs at
+# a time (about 90 minutes of wall time on 8 cores)
+CONVERGE_BENCHES ?= adc ripple trim comparator
+CONVERGE_WORKERS ?= 8
 .PHONY: converge
 converge: views
-	$(TCLSH) scripts/converge.tcl build/converge tt $(CONVERGE_BENCHES)
+	$(TCLSH) scripts/converge.tcl build/converge tt $(CONVERGE_WORKERS) $(CONVERGE_BENCHES)
 
 # drawn reference core: Magic writes build/layout/refbuf.gds, and a picture
 # of it for the documentation

@@ -28,8 +28,13 @@ vdsupply dvdd_src 0 pwl(0 0 100n {dvdd})
 rdsupply dvdd_src dvdd 0.2
 vss vss 0 0
 
-* clock and reset
-vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {tper/2-100p} {tper})
+* clock and reset. The clock stays low through the supply ramp and the
+* references' start-up, a legal state with the controller in reset and the
+* comparator precharged, and starts 32 cycles before the release on the same
+* edge grid. Each clock edge costs about 60 time points, so 224 idle cycles
+* would cost about 9 CPU-minutes a run.
+.param idle_cycles=224
+vclk clk_src 0 pulse(0 {vdd} {1n + idle_cycles*tper} 100p 100p {tper/2-100p} {tper})
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {trel} 0 {trel+100p} {vdd})
 rrst rst_src rst_n 50

@@ -119,7 +119,11 @@ rdrv_dacn_lo_2 q_dacn_lo_2 dacn_lo_2 500
 rdrv_dacn_lo_1 q_dacn_lo_1 dacn_lo_1 500
 rdrv_dacn_lo_0 q_dacn_lo_0 dacn_lo_0 500
 
-.options method=gear klu
+* Trapezoidal integration. At tt top_error_lsb read 0.021 LSB with gear at
+* this 1 ns cap, 0.005 with trap, and 0.003 with trap at half the cap and
+* tighter tolerances, the ripple figures within 1% in all three: gear's
+* damping error does not cancel in the difference of two runs.
+.options method=trap klu
 .save v(topp) v(topn) v(vrefp) v(vcm) v(vrefn)
 * a step limit of its own, since ngspice caps every step at the print step otherwise
 .tran 20p {(first_clock + 16*conversions + 1)*tper} 0 {step_cap}

@@ -2,7 +2,9 @@ guelder-sar comparator trim: power-up search, then trip points at the kept code 
 
 .param tper=7.8125n
 .param trel=20n
-.param step_cap=50p rel_tol=1e-3 tr_tol=1 device_bypass=0
+* With trap, trtol 0.5 stops the run at its first step (timestep too small at
+* 0.2 ps), so the tighter convergence run keeps trtol 1 (tight_tr_tol).
+.param step_cap=50p rel_tol=1e-3 tr_tol=1 device_bypass=0 tight_tr_tol=1
 .param diagnose=0
 * The search ends near falling edge 46. The trip-point trials follow from edge
 * 47 in the search's own timing: the top plates stay floating, and each trial
@@ -105,7 +107,10 @@ vb_trim_1 b_trim_1 0 0
 vb_trim_0 b_trim_0 0 0
 vb_trimh b_trimh 0 0
 
-.options method=gear klu
+* Trapezoidal integration: against gear at the same 50 ps cap it kept the same
+* codes in four mismatch samples, moved the trimmed offsets by at most 17 uV,
+* and took a third less time (73 s against 108 s a run at tt).
+.options method=trap klu
 * A step cap of its own, since ngspice caps every step at the print step
 * otherwise. At 1 ns the trip points came out up to 60 uV off, because steps
 * landed past the latch's regeneration. With XSPICE devices ngspice runs at

@@ -44,7 +44,10 @@ save out
 
 * Trip point of each code by bisection of inp - inn, two decisions a run. The mid
 * code and the ends are searched over +/-80 mV, the others over +/-5 mV about the
-* line through the ends; both end on a 10 uV bracket.
+* line through the ends; both end on a 10 uV bracket. Each trial's transient
+* steps at most 50 ps (its print step): against 20 ps the range and the step
+* moved by under 0.05% and the worst carry by 1.6 uV, and the run at tt
+* took 522 s against 657 s, the first on the busier machine.
 foreach c 64 0 127 63 1 126 15 16 31 32 47 48 79 80 95 96 111 112
   let code = $c
   let rest = code
@@ -93,7 +96,7 @@ foreach c 64 0 127 63 1 126 15 16 31 32 47 48 79 80 95 96 111 112
     let vn = 0.6 - mid/2
     alter vinp dc = $&vp
     alter vinn dc = $&vn
-    tran 20p 12n
+    tran 50p 12n
     let last = length(v(out)) - 1
     let decision = v(out)[last]
     if decision > vsupply/2
@@ -130,7 +133,7 @@ while span > 10.5u
   let vn = 0.6 - mid/2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 20p 12n
+  tran 50p 12n
   let last = length(v(out)) - 1
   let decision = v(out)[last]
   if decision > vsupply/2

@@ -10,33 +10,43 @@ simulator settings in one line,
    .param step_cap=1n rel_tol=1e-3 tr_tol=1
 
 which sets the step cap of ``.tran`` and, through ``option`` in the control
-block, reltol and trtol. ``make converge`` runs each bench twice at tt, once as
-it is and once with ``--at`` overrides of that line: half the step cap, a
-quarter of reltol and half of trtol. Both runs come from the same deck, so
-there is no second copy to drift. ``scripts/converge.tcl`` runs them three at
-a time, one run folder each under ``build/converge/BENCH``, and writes
-``build/converge/summary.txt``.
+block, reltol and trtol. ``make converge`` runs each bench twice at tt
+without mismatch, once as it is and once with ``--at`` overrides of that
+line: half the step cap, a quarter of reltol and half of trtol. A deck that
+cannot run at half its trtol names the trtol of its tighter run in the same
+line (``tight_tr_tol``, never looser than its own). Both runs come from the
+same deck, so there is no second copy to drift. ``scripts/converge.tcl`` runs
+them side by side, one run folder each under ``build/converge/BENCH``, and
+writes ``build/converge/summary.txt``; with 0 workers it makes no runs and
+summarises the logs that the folder holds.
 
 A bench is converged when none of its figures moves by more than a tenth of
 its margin to the nearest limit, or by more than 5% where the figure has no
-limit. The margins come from the ``[[spec]]`` rows of the configuration.
+limit. The margins come from the ``[[spec]]`` rows of the configuration. A
+figure that ngspice printed as a range over the run (a vector, such as the
+comparator output at every trial) is no single figure; the summary lists it
+as not compared.
 
-Note that ngspice lowers trtol from 7 to 1 by itself in any deck that holds
-XSPICE devices (the d_cosim controller, bridges, ``d_source``), and says so in
-its log. The ``adc`` and ``ripple`` decks therefore always ran at trtol 1,
-and their tighter runs use 0.5.
+ngspice lowers trtol from 7 to 1 by itself in any deck that holds XSPICE
+devices (the d_cosim controller, bridges, ``d_source``), and says so in its
+log, unless the deck sets ``xtrtol``. The ``adc`` and ``ripple`` decks run at
+trtol 1 that way; the trim deck sets ``xtrtol`` from its settings line.
 
-Results
--------
+Results at tt
+-------------
 
-All figures are from the schematic, at tt (1.8 V, 27 C), with the comparator
-and reference route as they stood in the tree on the day of the runs. The
-comparator was being changed to bound its kickback at the same time, so these
-figures will move, and ``make converge`` must be rerun once that change is in.
+All runs are nominal, on the schematic (the ripple bench with the extracted
+reference core), with the decks of this tree. ``adc``, ``ripple``,
+``comparator`` and the normal ``trim`` run come from ``make converge`` (the
+``adc`` pair into a folder of its own, ``build/converge_adc``); the tighter
+``trim`` run was made by hand with the same ``signoff sim`` command and the
+same overrides, and summarised with the others by ``converge.tcl`` with 0
+workers. The table lists the figures that a row or a goal judges; the
+summary also compares every other printed scalar, and all of them held.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 24 14 14 14 18
+   :widths: 14 22 14 14 14 12
 
    * - Bench
      - Figure
@@ -46,156 +56,172 @@ figures will move, and ``make converge`` must be rerun once that change is in.
      - Verdict
    * - adc
      - ``code_error_lsb``
-     - 0.519 LSB
-     - not run
-     - 0.148 LSB
-     -
+     - 0.712 LSB
+     - not finished
+     - 0.129 LSB
+     - not shown
    * - adc
      - ``fs_vpp``
-     - 1.1847 V
-     - not run
-     - 0.059 V
-     -
+     - 1.1854 V
+     - not finished
+     - 5%
+     - not shown
    * - adc
      - ``trim_cycles``
      - 44.74
-     - not run
-     - 2.24
-     -
+     - not finished
+     - 1.93
+     - not shown
    * - ripple
      - ``ripple_uv``
-     - 200.3 uV
-     - not run
-     - 38.6 uV
-     -
+     - 157.2 uV
+     - 157.0 uV
+     - 42.9 uV
+     - converged
    * - ripple
      - ``ripple_worst_uv``
-     - 479.2 uV
-     - not run
-     - 10.7 uV
-     -
+     - 373.67 uV
+     - 373.73 uV
+     - 21.2 uV
+     - converged
    * - ripple
      - ``top_error_lsb``
-     - 0.020 LSB
-     - not run
-     - 0.008 LSB
-     -
-
-With their own settings, ``adc`` took 48 CPU-minutes (codes 2 to 1021) with
-the controller's output buffers on transistors and the comparator of that
-day, and ``ripple`` 22.5 CPU-minutes for its three transients. Neither
-tighter run was made yet.
-
-Trim and comparator benches
----------------------------
-
-These two were rerun by hand with ``signoff sim ... --samples 0`` and
-``--at`` overrides of their settings lines, not through ``make converge``:
-the trim bench at half its 50 ps step cap with a quarter of its reltol, the
-comparator bench at half its 40 ps cap (at ff_hot also with a quarter of
-reltol and half of its trtol). All are nominal runs on the schematic with the
-kick-bounded comparator and the 0.265 um trim units.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 24 14 14 14 18
-
-   * - Bench, corner
-     - Figure
-     - Own settings
-     - Tighter run
-     - Allowed move
-     - Verdict
-   * - trim, tt
-     - ``offset_trimmed_uv``
-     - 13.8 uV
-     - 8.3 uV
-     - 57 uV
+     - 0.0054 LSB
+     - 0.0027 LSB
+     - 0.0095 LSB
      - converged
-   * - trim, tt
+   * - trim
+     - ``offset_trimmed_uv``
+     - 8.245 uV
+     - 8.247 uV
+     - 51.9 uV
+     - converged
+   * - trim
      - ``trim_cycles``
-     - 44.207
      - 44.206
-     - 2.0
+     - 44.207
+     - 1.98
      - converged
-   * - trim, ff_hot
-     - ``offset_trimmed_uv``
-     - 12.61 uV
-     - 12.61 uV
-     - 57 uV
-     - converged
-   * - comparator, tt
+   * - comparator
      - ``cm_kick_mv``
-     - 18.28 mV
+     - 18.29 mV
      - 18.41 mV
      - 8.2 mV
-     - converged (step cap only)
-   * - comparator, tt
+     - converged
+   * - comparator
      - ``min_input_uv``
-     - 7.03 uV
-     - 5.47 uV
+     - 7.031 uV
+     - 7.032 uV
      - 28.6 uV
-     - converged (step cap only)
-   * - comparator, ff_hot
-     - ``cm_kick_mv``
-     - 32.6 mV
-     - 34.5 mV
-     - 6.7 mV
      - converged
-   * - comparator, ff_hot
+   * - comparator
      - ``hysteresis_uv``
-     - 2.96 uV
-     - 0 uV
-     - 11.4 uV
+     - 1.562 uV
+     - 1.563 uV
+     - 11.5 uV
      - converged
-   * - comparator, ff_hot
-     - ``min_input_uv``
-     - 30.3 uV
-     - 20.0 uV
-     - 26.3 uV
-     - converged
-   * - comparator, ff_hot
+   * - comparator
      - ``decision_ns``
-     - 1.455 ns
-     - 1.469 ns
+     - 2.059 ns
+     - 2.068 ns
      - 5%
      - converged
 
-The allowed move is a tenth of the margin to the row's limit, or 5% of a
-figure with no limit.
+The tighter ``adc`` run had run for over 60 CPU-minutes without finishing
+when this record was written, so the convergence of ``adc`` is not shown yet
+and stays in ``signoff/pending``. Its own settings gave the same codes (2 to
+1021) in three separate runs of the same tree.
+
+The settings were: ``adc`` 1 ns cap, reltol 1e-3, trtol 1, gear, then 0.5 ns,
+2.5e-4 and 0.5; ``ripple`` the same numbers with trapezoidal integration;
+``trim`` 50 ps, 1e-3 and trtol 1 with trap, then 25 ps, 2.5e-4 and trtol 1
+(trtol 0.5 stops the trap run at its first step, "timestep too small" at
+0.2 ps); ``comparator`` 40 ps, 1e-3 and 7, then 20 ps, 2.5e-4 and 3.5.
+
+The trim and comparator benches were also checked at ff_hot by hand with the
+present comparator and trim units, the trim bench then still with gear: the
+trimmed offset stayed at 12.61 uV, and the comparator's kick, hysteresis,
+smallest input and decision time each moved by less than its allowance (its
+kick by 1.9 mV of 6.7). Those ff_hot runs were not repeated with trap.
+
+Choices of method and step
+--------------------------
+
+Each was made against a run whose figures it must match, at tt:
+
+- ``trim``, trapezoidal in place of gear at the same 50 ps cap: the same kept
+  code in four mismatch samples (65, 59, 58 and 62), trimmed offsets within
+  17 uV (19.4, 158.6, 173.6 and 195.7 uV with gear; 24.8, 141.9, 179.0 and
+  195.6 uV with trap, against an allowance of 39 uV), and 73 s of analysis
+  against 108 s for the nominal run (15,669 against 17,642 time points). The
+  nominal trimmed offset with trap, 8.2 uV, is the figure that gear reached
+  only at half its cap and a quarter of its reltol.
+- ``trim`` at a 100 ps cap (gear) is not converged: one sample kept code 57
+  in place of 58, and its trimmed offset read 577 uV against 174 uV.
+- ``trim`` with a 1 ns cap and breakpoints every 0.15 to 0.5 ns in the first
+  3.3 ns after each rising clock edge (where the latch regenerates) matched
+  the 50 ps run within 6 uV in all four samples, but took as long (13,639
+  time points, 112 s), so it was not adopted.
+- ``ripple``, trapezoidal in place of gear at the same 1 ns cap: ripple_uv and
+  ripple_worst_uv within 1%, but ``top_error_lsb`` 0.0054 against 0.0214 LSB.
+  The tighter trap run reads 0.0027, so gear's figure was 0.019 LSB off, twice
+  the allowance: top_error_lsb is the difference of two runs that step
+  differently, and gear's damping error does not cancel in it.
+- ``ripple`` at trtol 7 (``xtrtol``) with gear took 990 s against 1,912 s,
+  but read ``top_error_lsb`` 0.083: not converged.
+- ``trimdac`` with its trials at a 50 ps step in place of 20 ps: range_mv
+  40.010 against 40.019, step_uv 635.38 against 635.53, dnl_uv 35.72 against
+  34.17 (5% is 1.7 uV), half_fraction 0.49213 in both.
+- ``adc`` with trapezoidal integration read 2.35 LSB against 0.71 with gear
+  (see the failure note "Trapezoidal integration in the whole-ADC bench"); it
+  keeps gear.
 
 Gate-level bench
 ----------------
 
 ``adc_gates`` holds the synthesised controller on the kit's transistor cells
 and no XSPICE device, so it runs at the default trtol of 7 unless the deck
-says otherwise. At that setting and a 1 ns cap it misread 12 of 90 decisions
-(see the failure note "Comparator regeneration stepped over"). The settings
-tried so far, all at tt with the same stimulus:
+says otherwise. At that setting the steps can grow past the comparator's
+regeneration (see the failure note "Comparator regeneration stepped over").
+The settings tried, all at tt with the same stimulus; times are wall seconds
+of single-threaded runs on 8 cores shared by 8 to 11 runs, so close to
+CPU time on a busy machine:
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 40
 
    * - Settings
-     - CPU-minutes
+     - Time
      - Result
    * - 1 ns cap, trtol 7, bypass (first cut)
-     - 20
+     - 20 CPU-minutes
      - 6.7 LSB, 12 of 90 decisions misread
-   * - 50 ps cap, bypass (first cut, outside CI)
+   * - 50 ps cap, bypass (first cut)
      -
      - 1.58 LSB
-   * - 20 ps cap, no bypass (first cut, outside CI)
-     - 65
+   * - 20 ps cap, no bypass (first cut)
+     - 65 CPU-minutes
      - codes 37 to 986, 0.31 LSB, as the d_cosim controller
    * - 1 ns cap, trtol 1, bypass
-     - over 75
-     - not finished, in a clean-clone CI run with the kick-bounded comparator
+     - over 75 CPU-minutes
+     - not finished, in a clean-clone CI run
    * - 1 ns cap, trtol 7, chgtol 1e-16, bypass
-     - over 33
-     - stopped unfinished, already over 20 CPU-minutes
+     - over 33 CPU-minutes
+     - stopped unfinished
+   * - 1 ns cap, trtol 7, bypass (this tree)
+     - 2,592 s
+     - codes 37, 171, 312, 444, 580, 717, 852, 989; 3.18 LSB
+   * - as above, with breakpoints every 0.15 to 0.5 ns in the first 3.3 ns
+       after each rising clock edge
+     - 3,279 s
+     - codes 36, 172, 307, 443, 580, 715, 851, 986; 0.86 LSB
+   * - 20 ps cap, no bypass (this tree)
+     - over 127 CPU-minutes
+     - not finished when this record was written
 
-None of these meets 20 CPU-minutes. The 20 ps reference was started again
-with the current comparator, since the first cut's codes came from the
-comparator before its kickback change.
+The breakpoints resolve the decisions that trtol 7 steps over (0.86 LSB
+against 3.18), but they cost a quarter more than the setting they mend, and
+whether they are converged rests on the 20 ps run, which had not ended. The
+deck therefore keeps its own settings (trtol 7, bypass, 1 ns cap), and the
+row ``function_gates`` stays open in ``signoff/pending`` with these figures.

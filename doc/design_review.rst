@@ -163,9 +163,10 @@ the part that will cover a row once it exists; those parts stand in
        in one parameter line, and ``make converge`` reruns it with half the
        step cap and tighter tolerances.
      - Row ``function_gates`` (``adc_gates.code_error_lsb``, tt), open in
-       ``signoff/pending``. The
-       tighter reruns of ``adc``, ``adc_gates`` and ``ripple`` are not yet
-       made and stand in ``signoff/pending`` (see the convergence record).
+       ``signoff/pending``. ``make converge`` showed ``ripple``, ``trim`` and
+       ``comparator`` converged at tt; the tighter ``adc`` run and the
+       gate-level bench's 20 ps reference had not finished, and both stand
+       in ``signoff/pending`` (see the convergence record).
    * - V2
      - Every evaluation lifted the floating top plates' common mode by about
        0.36 V in the whole-ADC benches (551 mV in the comparator bench), as
@@ -209,8 +210,15 @@ the part that will cover a row once it exists; those parts stand in
      - CI time: the trim rows ran 63 transients of 75 to 103 s.
      - Minor
      - Shorter trim trials. The drawn core keeps its tails at the bias's
-       finger width, so it extracts 520 MOS devices, not 250.
-     - The wall time of each ``.ci/run``, recorded in the README.
+       finger width, so it extracts 520 MOS devices, not 250. Later, each
+       against a run it had to match: trapezoidal integration in the trim
+       and ripple benches, 50 ps steps in the trimdac trials, the clock held
+       low through most of the ``adc`` bench's reset, and the longest
+       benches first in the configuration. A 100 ps cap in the trim bench,
+       trtol 7 in the ripple bench and trap in ``adc`` were tried and
+       rejected (convergence record).
+     - The wall time of each ``.ci/run``, recorded in the README; the bench
+       costs and the 45-minute bound stand in ``signoff/pending``.
    * - V7
      - ripple_worst at ff_hot (537 uV) twice its charge budget (270 uV).
      - Serious

@@ -1,7 +1,11 @@
 #!/usr/bin/env tclsh
 # Reruns benches with half their step cap and tighter tolerances, beside a run
 # with their own settings, and compares the figures.
-# Usage: tclsh scripts/converge.tcl OUT_FOLDER CORNER BENCH...
+# Usage: tclsh scripts/converge.tcl OUT_FOLDER CORNER WORKERS BENCH...
+# Both runs are nominal (--samples 0): mismatch has no bearing on the step.
+# WORKERS 0 makes no runs and summarises the logs that the folder holds.
+
+source [file join [file dirname [info script]] figures.tcl]
 
 namespace eval converge {
     variable config signoff/sar.toml
@@ -41,29 +45,38 @@ proc converge::number {text} {
     return $value
 }
 
-# Half the step cap, a quarter of reltol and half of trtol
+# Half the step cap, a quarter of reltol and half of trtol (or tight_tr_tol)
 proc converge::tightened {values} {
     set cap [expr {[number [dict get $values step_cap]] / 2.0}]
     set rel [expr {[number [dict get $values rel_tol]] / 4.0}]
     set tr [expr {[number [dict get $values tr_tol]] / 2.0}]
+    # a deck that cannot run at half its trtol names the trtol of its tighter
+    # run, no looser than its own
+    if {[dict exists $values tight_tr_tol]} {
+        set tr [number [dict get $values tight_tr_tol]]
+        if {$tr > [number [dict get $values tr_tol]]} {
+            error "tight_tr_tol $tr is looser than tr_tol [dict get $values tr_tol]"
+        }
+    }
     return [dict create step_cap [format %.4g $cap] rel_tol [format %.4g $rel] tr_tol [format %.4g $tr]]
 }
 
-# Figures of one bench from signoff sim's output lines: BENCH CORNER ...: a=1, b=2
+# Figures of one bench from signoff sim's output, as numbers. A vector's
+# range over the run (printed LEAST..GREATEST) is no single figure: it goes
+# under the key ranges, and the summary lists it as not compared.
 proc converge::figures {bench text} {
     set figures [dict create]
-    foreach line [split $text \n] {
-        if {![regexp "^[string map {. \\.} $bench] \\S+\[^:\]*: (.*)$" $line -> list]} continue
-        foreach item [split $list ,] {
-            if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $item -> name value]} {
-                dict set figures $name [number $value]
-            }
+    set ranges {}
+    foreach {name value} [figures::parse $text $bench] {
+        if {[regexp {^(\S+?)\.\.(\S+)$} $value -> least greatest]} {
+            number $least
+            number $greatest
+            lappend ranges $name
+            continue
         }
+        dict set figures $name [number $value]
     }
-    if {[dict size $figures] == 0} {
-        error "no figures of $bench in the output"
-    }
-    return $figures
+    return [dict create scalars $figures ranges $ranges]
 }
 
 # Limits of the [[spec]] rows from TOML text: figure -> {max VALUE} or {min VALUE}
@@ -123,7 +136,8 @@ proc converge::compare {bench normal tight limits} {
         set bounds [expr {[dict exists $limits $bench.$name] ? [dict get $limits $bench.$name] : {}}]
         lassign [allowance $value $bounds] allowed basis
         set move [expr {abs($other - $value)}]
-        lappend rows [list $name $value $other $move $allowed $basis [expr {$move < $allowed}]]
+        # a figure that does not move at all holds, even at zero
+        lappend rows [list $name $value $other $move $allowed $basis [expr {$move < $allowed || $move == 0}]]
     }
     return $rows
 }
@@ -195,24 +209,42 @@ proc converge::main {folder corner benches} {
         dict for {name value} $tight {
             lappend at --at $name=$value
         }
-        set base [list signoff sim -j 1 $long $bench --corner $corner]
+        set base [list signoff sim -j 1 $long $bench --corner $corner --samples 0]
         lappend jobs [list $bench/normal [concat $base --out [file join $folder $bench normal]]]
         lappend jobs [list $bench/tight [concat $base $at --out [file join $folder $bench tight]]]
         set used($bench) [list $normal $tight]
     }
-    array set output [run_all $jobs]
+    # With no workers the runs are not made again: the logs of the last
+    # runs in the folder are read, for a summary after a change to it.
+    variable workers
+    if {$workers > 0} {
+        array set output [run_all $jobs]
+        foreach bench $benches {
+            foreach run {normal tight} {
+                set fh [open [file join $folder $bench $run.log] w]
+                puts $fh $output($bench/$run)
+                close $fh
+            }
+        }
+    } else {
+        foreach bench $benches {
+            foreach run {normal tight} {
+                set fh [open [file join $folder $bench $run.log]]
+                set output($bench/$run) [read $fh]
+                close $fh
+            }
+        }
+    }
 
     set lines {}
     set status 0
     foreach bench $benches {
-        foreach run {normal tight} {
-            set fh [open [file join $folder $bench $run.log] w]
-            puts $fh $output($bench/$run)
-            close $fh
-        }
         if {[catch {
-            set rows [compare $bench [figures $bench $output($bench/normal)] \
-                          [figures $bench $output($bench/tight)] $limits]
+            set normal_figures [figures $bench $output($bench/normal)]
+            set tight_figures [figures $bench $output($bench/tight)]
+            set rows [compare $bench [dict get $normal_figures scalars] \
+                          [dict get $tight_figures scalars] $limits]
+            set ranges [dict get $normal_figures ranges]
         } message]} {
             puts stderr "converge: $bench: $message"
             set status 1
@@ -230,6 +262,9 @@ proc converge::main {folder corner benches} {
             lappend lines [format "  %-22s %12.5g %12.5g  moved %-10.4g allowed %-10.4g (%s) %s" \
                                $name $value $other $move $allowed $basis [expr {$pass ? "ok" : "MOVED"}]]
             if {!$pass} {set status 1}
+        }
+        foreach name $ranges {
+            lappend lines [format "  %-22s not compared: a vector's range over the run" $name]
         }
     }
     set fh [open [file join $folder summary.txt] w]
@@ -252,11 +287,11 @@ proc converge::deck_of {config bench} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "converge.tcl"} {
-    if {[llength $argv] < 3} {
-        puts stderr "usage: converge.tcl OUT_FOLDER CORNER BENCH..."
+    if {[llength $argv] < 4 || ![string is integer -strict [lindex $argv 2]]} {
+        puts stderr "usage: converge.tcl OUT_FOLDER CORNER WORKERS BENCH..."
         exit 2
     }
-    set benches [lassign $argv folder corner]
+    set benches [lassign $argv folder corner converge::workers]
     file mkdir $folder
     if {[catch {converge::main $folder $corner $benches} status]} {
         puts stderr "converge: $status"

@@ -4,6 +4,8 @@
 #
 #   tclsh scripts/crossed.tcl CONFIG OUTDIR WORKERS TABLE CORNER,... BENCH,...
 
+source [file join [file dirname [info script]] figures.tcl]
+
 namespace eval crossed {}
 
 # The rows of one run's spec/table.md: {about limit worst unit where status}
@@ -30,8 +32,7 @@ proc crossed::read_table {path} {
     return $rows
 }
 
-# The figures that a bench printed, from the "BENCH CORNER: a=1, b=2" line of
-# signoff sim's output.
+# The figures that a bench printed at one corner, from signoff sim's log
 proc crossed::read_figures {path bench corner} {
     if {![file readable $path]} {
         error "no output at $path"
@@ -39,18 +40,7 @@ proc crossed::read_figures {path bench corner} {
     set fh [open $path]
     set text [read $fh]
     close $fh
-    foreach line [split $text \n] {
-        if {[string first "$bench $corner: " $line] != 0} continue
-        set figures {}
-        foreach pair [split [string range $line [string length "$bench $corner: "] end] ,] {
-            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
-                error "unparsed figure '$pair' in $path"
-            }
-            lappend figures $name $value
-        }
-        return $figures
-    }
-    error "no figures of $bench at $corner in $path"
+    return [figures::parse $text $bench $corner]
 }
 
 proc crossed::start {config outdir corner bench} {

@@ -41,19 +41,44 @@ test tightened-small "a trtol of 1 goes to 0.5" -body {
     dict get [converge::tightened {step_cap 1n rel_tol 1e-3 tr_tol 1}] tr_tol
 } -result 0.5
 
+test tightened-own-trtol "a deck's tight_tr_tol replaces half of trtol" -body {
+    dict get [converge::tightened {step_cap 50p rel_tol 1e-3 tr_tol 1 tight_tr_tol 1}] tr_tol
+} -result 1
+
+test tightened-looser "a tight_tr_tol looser than trtol fails" -body {
+    converge::tightened {step_cap 50p rel_tol 1e-3 tr_tol 1 tight_tr_tol 2}
+} -returnCodes error -match glob -result {*looser*}
+
 test figures-line "figures of one bench, its own line only" -body {
     set text "converge: start\nadc tt: code_error_lsb=0.44, fs_vpp=1.188, trim_cycles=44.2\nripple tt: ripple_uv=163"
-    set figures [converge::figures adc $text]
+    set figures [dict get [converge::figures adc $text] scalars]
     list [dict get $figures code_error_lsb] [dict get $figures fs_vpp] [dict size $figures]
 } -result {0.44 1.188 3}
 
 test figures-at "a line with parameter settings still counts" -body {
-    dict get [converge::figures adc_gates "adc_gates tt rel_tol=0.00025 step_cap=0.5n: power_mw=2.26"] power_mw
+    dict get [dict get [converge::figures adc_gates "adc_gates tt rel_tol=0.00025 step_cap=0.5n: power_mw=2.26"] scalars] power_mw
 } -result 2.26
 
 test figures-other-bench "adc does not pick up adc_gates" -body {
     converge::figures adc "adc_gates tt: power_mw=2.26"
 } -returnCodes error -match glob -result {no figures of adc*}
+
+test figures-garbled "an item without a value fails, not passed over" -body {
+    converge::figures adc "adc tt: code_error_lsb=0.44, fs_vpp"
+} -returnCodes error -match glob -result {unparsed figure 'fs_vpp'*}
+
+test figures-bad-number "a value that is no number fails" -body {
+    converge::figures adc "adc tt: code_error_lsb=nan"
+} -returnCodes error -match glob -result {not a number*}
+
+test figures-range "a vector's range is kept apart from the scalars, by name" -body {
+    set figures [converge::figures ripple "ripple tt: value=-0.329..0.900, ripple_uv=157.2"]
+    list [dict keys [dict get $figures scalars]] [dict get $figures ranges]
+} -result {ripple_uv value}
+
+test figures-range-garbled "a range with a garbled end fails" -body {
+    converge::figures ripple "ripple tt: value=-0.329..x, ripple_uv=157.2"
+} -returnCodes error -match glob -result {not a number*}
 
 test limits-rows "max and min rows, stretch rows left out" -body {
     set text {
@@ -111,6 +136,11 @@ test compare-moves "a move under the allowance passes, one over it fails" -body 
     set rows [converge::compare adc {code_error_lsb 0.44 fs_vpp 1.188} {code_error_lsb 0.50 fs_vpp 1.30} $limits]
     lmap row $rows {list [lindex $row 0] [lindex $row end]}
 } -result {{code_error_lsb 1} {fs_vpp 0}}
+
+test compare-zero "a zero figure that stays zero holds, one that leaves zero does not" -body {
+    set rows [converge::compare trim {bit_5 0 bit_4 0} {bit_5 0 bit_4 1.8} {}]
+    lmap row $rows {lindex $row 6}
+} -result {1 0}
 
 test compare-sign "a move down counts as much as a move up" -body {
     set limits {adc.code_error_lsb {max 2.0}}

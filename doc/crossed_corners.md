@@ -7,58 +7,60 @@ are as the bench printed them, and each row's status is signoff's own.
 | ff_hot_lowv | stability | idd_ua 919.17, err_900_uv 1541.9, err_600_uv 5544.2, err_300_uv 6245.2, ugf_900_hz 1.3645e+06, lag_900_deg 89.034, pm_900_deg 90.966, loop_gain_900 50.351, ugf_600_hz 3.07e+06, lag_600_deg 89.182, pm_600_deg 90.818, loop_gain_600 30.145, ugf_300_hz 1.0462e+06, lag_300_deg 87.864, pm_300_deg 92.136, loop_gain_300 24.912 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.966 deg | at least 60 | met |
 | ff_hot_lowv | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.818 deg | at least 60 | met |
 | ff_hot_lowv | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 92.136 deg | at least 60 | met |
+| ff_hot_lowv | trimdac | range_mv 43.779, step_uv 695.28, dnl_uv 28.418, half_step_uv 342.64, half_fraction 0.49281 | Trim DAC range, the smaller of the two ends about the mid code | 43.779 mV | at least 30 | met on the schematic |
+| ff_hot_lowv | noise | t_start 8.9103e-09, t_end 1.0143e-08, v_end 0.58618, noise_uv 120.2 | Comparator input-referred noise, rms, estimated from .noise | 120.2 uV | at most 350 | met on the schematic |
 | ff_hot_lowv | comparator | decision_high 4.4245e-05..1.71, decision_low 4.2112e-05..1.71, diff_before 8.5279e-06, diff_after 0.0088233, cm_ref 0.57828..0.57834, cm_max 0.59901..0.60174, cm_min 0.57805..0.57811, clock_fall 3.2303e-08, comp_fall 3.4119e-08, clock_rise 5.574e-08, comp_rise 5.7522e-08, top_gain 0.80135, cm_kick_mv 23.417, input_after_high_uv 14.869, input_after_low_uv 13.304, hysteresis_uv 1.5651, min_input_uv 14.869, decision_fall_ns 1.816, decision_rise_ns 1.7812, decision_ns 1.816 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 14.869 uV | at most 293 | met on the schematic |
 | ff_hot_lowv | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 1.5651 uV | at most 117 | met on the schematic |
 | ff_hot_lowv | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 23.417 mV | at most 100 | met on the schematic |
-| ff_hot_lowv | noise | t_start 8.9103e-09, t_end 1.0143e-08, v_end 0.58618, noise_uv 120.2 | Comparator input-referred noise, rms, estimated from .noise | 120.2 uV | at most 350 | met on the schematic |
-| ff_hot_lowv | trim | t_release 2.005e-08, t_done 3.6542e-07, trim_cycles 44.207, bit_6 1.71, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.0010923, diff_step 0.0079703, decision 4.072e-05..1.71, top_gain 0.6878, offset_trimmed_uv 8.0602, offset_untrimmed_mv 0.013434 | Trim search complete after reset release, on transistors | 44.207 cycles | at most 64 | met on the schematic |
-| ff_hot_lowv | trimdac | range_mv 43.799, step_uv 695.43, dnl_uv 38.665, half_step_uv 332.72, half_fraction 0.47843 | Trim DAC range, the smaller of the two ends about the mid code | 43.799 mV | at least 30 | met on the schematic |
-| ff_hot_lowv | ripple | no figures (unparsed figure 'ngspice had not finished after 75 minutes (patience = 3 triples every time-out); see build/crossed/ff_hot_lowv/ripple/spec/ripple/ff_hot_lowv/run.log' in build/crossed/ff_hot_lowv/ripple.log) | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers |  uV | at most 586 | not measured |
-| ff_hot_lowv | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers |  uV | at most 586 | not measured |
-| ff_hot_lowv | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic |  LSB | at most 0.1 | not measured |
+| ff_hot_lowv | trim | t_release 2.005e-08, t_done 3.6543e-07, trim_cycles 44.209, bit_6 1.71, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.0010896, diff_step 0.0079709, decision 3.5394e-05..1.71, top_gain 0.68813, offset_trimmed_uv 8.0641, offset_untrimmed_mv 0.01344 | Trim search complete after reset release, on transistors | 44.209 cycles | at most 64 | met on the schematic |
+| ff_hot_lowv | ripple | value -0.33031..0.90154, ripple_uv 223, ripple_worst_uv 521.04, v_first 0.0004699, v_second -0.23775, lsb_uv 930.56, top_error_lsb 0.012519 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 223 uV | at most 586 | met on the schematic |
+| ff_hot_lowv | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 521.04 uV | at most 586 | met on the schematic |
+| ff_hot_lowv | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.012519 LSB | at most 0.1 | met on the schematic |
 | ss_cold_rc_low | stability | idd_ua 1024.1, err_900_uv 3538.1, err_600_uv 1821.5, err_300_uv 8187.9, ugf_900_hz 2.0582e+06, lag_900_deg 89.034, pm_900_deg 90.966, loop_gain_900 49.527, ugf_600_hz 4.471e+06, lag_600_deg 89.346, pm_600_deg 90.654, loop_gain_600 30.484, ugf_300_hz 1.6156e+06, lag_300_deg 88.396, pm_300_deg 91.605, loop_gain_300 31.765 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.966 deg | at least 60 | met |
 | ss_cold_rc_low | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.654 deg | at least 60 | met |
 | ss_cold_rc_low | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 91.605 deg | at least 60 | met |
+| ss_cold_rc_low | trimdac | range_mv 32.656, step_uv 518.58, dnl_uv 29.223, half_step_uv 254.29, half_fraction 0.49036 | Trim DAC range, the smaller of the two ends about the mid code | 32.656 mV | at least 30 | met on the schematic |
+| ss_cold_rc_low | noise | t_start 8.9109e-09, t_end 1.1374e-08, v_end 0.77468, noise_uv 62.049 | Comparator input-referred noise, rms, estimated from .noise | 62.049 uV | at most 350 | met on the schematic |
 | ss_cold_rc_low | comparator | decision_high -0.0018163..1.71, decision_low 3.767e-07..1.71, diff_before -1.4077e-05, diff_after 0.0081434, cm_ref 0.58252..0.58265, cm_max 0.59962..0.6021, cm_min 0.58224..0.58236, clock_fall 3.2303e-08, comp_fall 3.5498e-08, clock_rise 5.574e-08, comp_rise 5.8895e-08, top_gain 0.74159, cm_kick_mv 19.507, input_after_high_uv 6.5179, input_after_low_uv 6.5179, hysteresis_uv 0, min_input_uv 6.5179, decision_fall_ns 3.1955, decision_rise_ns 3.1551, decision_ns 3.1955 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 6.5179 uV | at most 293 | met on the schematic |
 | ss_cold_rc_low | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 0 uV | at most 117 | met on the schematic |
 | ss_cold_rc_low | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 19.507 mV | at most 100 | met on the schematic |
-| ss_cold_rc_low | noise | t_start 8.9109e-09, t_end 1.1374e-08, v_end 0.77468, noise_uv 62.049 | Comparator input-referred noise, rms, estimated from .noise | 62.049 uV | at most 350 | met on the schematic |
-| ss_cold_rc_low | trim | t_release 2.005e-08, t_done 3.6543e-07, trim_cycles 44.209, bit_6 1.71, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.0005438, diff_step 0.0076486, decision -1.498e-09..1.71, top_gain 0.71048, offset_trimmed_uv 2.7753, offset_untrimmed_mv 0.013877 | Trim search complete after reset release, on transistors | 44.209 cycles | at most 64 | met on the schematic |
-| ss_cold_rc_low | trimdac | range_mv 32.666, step_uv 518.73, dnl_uv 29.07, half_step_uv 254.37, half_fraction 0.49037 | Trim DAC range, the smaller of the two ends about the mid code | 32.666 mV | at least 30 | met on the schematic |
-| ss_cold_rc_low | ripple | no figures (unparsed figure 'ngspice had not finished after 75 minutes (patience = 3 triples every time-out); see build/crossed/ss_cold_rc_low/ripple/spec/ripple/ss_cold_rc_low/run.log' in build/crossed/ss_cold_rc_low/ripple.log) | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers |  uV | at most 586 | not measured |
-| ss_cold_rc_low | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers |  uV | at most 586 | not measured |
-| ss_cold_rc_low | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic |  LSB | at most 0.1 | not measured |
+| ss_cold_rc_low | trim | t_release 2.005e-08, t_done 3.6543e-07, trim_cycles 44.209, bit_6 1.71, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.00053594, diff_step 0.0076475, decision -1.7604e-06..1.7101, top_gain 0.71116, offset_trimmed_uv 2.778, offset_untrimmed_mv 0.01389 | Trim search complete after reset release, on transistors | 44.209 cycles | at most 64 | met on the schematic |
+| ss_cold_rc_low | ripple | value -0.30475..0.89646, ripple_uv 92.9, ripple_worst_uv 210.73, v_first 0.00043357, v_second -0.2169, lsb_uv 848.98, top_error_lsb 0.011557 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 92.9 uV | at most 586 | met on the schematic |
+| ss_cold_rc_low | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 210.73 uV | at most 586 | met on the schematic |
+| ss_cold_rc_low | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.011557 LSB | at most 0.1 | met on the schematic |
 | ff_hot_rc_high | stability | idd_ua 955.59, err_900_uv 4589.1, err_600_uv 5388.1, err_300_uv 6175.6, ugf_900_hz 1.2599e+06, lag_900_deg 89.131, pm_900_deg 90.869, loop_gain_900 55.836, ugf_600_hz 2.899e+06, lag_600_deg 89.089, pm_600_deg 90.911, loop_gain_600 30.517, ugf_300_hz 9.8735e+05, lag_300_deg 87.946, pm_300_deg 92.054, loop_gain_300 26.015 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.869 deg | at least 60 | met |
 | ff_hot_rc_high | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.911 deg | at least 60 | met |
 | ff_hot_rc_high | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 92.054 deg | at least 60 | met |
+| ff_hot_rc_high | trimdac | range_mv 47.666, step_uv 756.95, dnl_uv 36.95, half_step_uv 373.47, half_fraction 0.49339 | Trim DAC range, the smaller of the two ends about the mid code | 47.666 mV | at least 30 | met on the schematic |
+| ff_hot_rc_high | noise | t_start 8.9052e-09, t_end 9.8654e-09, v_end 0.59627, noise_uv 123.75 | Comparator input-referred noise, rms, estimated from .noise | 123.75 uV | at most 350 | met on the schematic |
 | ff_hot_rc_high | comparator | decision_high 5.5129e-05..1.89, decision_low 5.3613e-05..1.89, diff_before 7.135e-06, diff_after 0.009289, cm_ref 0.58109..0.58116, cm_max 0.59937..0.60225, cm_min 0.58085..0.58091, clock_fall 3.2303e-08, comp_fall 3.3759e-08, clock_rise 5.574e-08, comp_rise 5.7169e-08, top_gain 0.84381, cm_kick_mv 21.087, input_after_high_uv 30.489, input_after_low_uv 25.545, hysteresis_uv 4.9442, min_input_uv 30.489, decision_fall_ns 1.4563, decision_rise_ns 1.429, decision_ns 1.4563 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 30.489 uV | at most 293 | met on the schematic |
 | ff_hot_rc_high | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 4.9442 uV | at most 117 | met on the schematic |
 | ff_hot_rc_high | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 21.087 mV | at most 100 | met on the schematic |
-| ff_hot_rc_high | noise | t_start 8.9052e-09, t_end 9.8654e-09, v_end 0.59627, noise_uv 123.75 | Comparator input-referred noise, rms, estimated from .noise | 123.75 uV | at most 350 | met on the schematic |
-| ff_hot_rc_high | trim | t_release 2.005e-08, t_done 3.6542e-07, trim_cycles 44.207, bit_6 1.89, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.0010635, diff_step 0.0081945, decision 5.2456e-05..1.89, top_gain 0.71309, offset_trimmed_uv 8.3566, offset_untrimmed_mv 0.013928 | Trim search complete after reset release, on transistors | 44.207 cycles | at most 64 | met on the schematic |
-| ff_hot_rc_high | trimdac | range_mv 47.656, step_uv 756.87, dnl_uv 41.828, half_step_uv 373.43, half_fraction 0.49339 | Trim DAC range, the smaller of the two ends about the mid code | 47.656 mV | at least 30 | met on the schematic |
-| ff_hot_rc_high | ripple | no figures (unparsed figure 'ngspice had not finished after 75 minutes (patience = 3 triples every time-out); see build/crossed/ff_hot_rc_high/ripple/spec/ripple/ff_hot_rc_high/run.log' in build/crossed/ff_hot_rc_high/ripple.log) | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers |  uV | at most 586 | not measured |
-| ff_hot_rc_high | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers |  uV | at most 586 | not measured |
-| ff_hot_rc_high | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic |  LSB | at most 0.1 | not measured |
+| ff_hot_rc_high | trim | t_release 2.005e-08, t_done 3.6543e-07, trim_cycles 44.209, bit_6 1.89, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.0010957, diff_step 0.0081934, decision -4.4426e-05..1.8901, top_gain 0.70977, offset_trimmed_uv 13.863, offset_untrimmed_mv 0.013863 | Trim search complete after reset release, on transistors | 44.209 cycles | at most 64 | met on the schematic |
+| ff_hot_rc_high | ripple | value -0.34779..0.90459, ripple_uv 224.5, ripple_worst_uv 536.01, v_first 0.00049475, v_second -0.25158, lsb_uv 984.68, top_error_lsb 0.0071363 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 224.5 uV | at most 586 | met on the schematic |
+| ff_hot_rc_high | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 536.01 uV | at most 586 | met on the schematic |
+| ff_hot_rc_high | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.0071363 LSB | at most 0.1 | met on the schematic |
 | sf | stability | ugf_900_hz 1.6591e+06, lag_900_deg 89.009, pm_900_deg 90.991, loop_gain_900 49.622, ugf_600_hz 3.6255e+06, lag_600_deg 89.22, pm_600_deg 90.78, loop_gain_600 30.744, ugf_300_hz 1.2826e+06, lag_300_deg 88.312, pm_300_deg 91.688, loop_gain_300 30.773 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.991 deg | at least 60 | met |
 | sf | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.78 deg | at least 60 | met |
 | sf | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 91.688 deg | at least 60 | met |
+| sf | trimdac | range_mv 35.391, step_uv 561.95, dnl_uv 26.954, half_step_uv 275.98, half_fraction 0.49111 | Trim DAC range, the smaller of the two ends about the mid code | 35.391 mV | at least 30 | met on the schematic |
+| sf | noise | t_start 8.903e-09, t_end 1.0783e-08, v_end 0.61657, noise_uv 82.045 | Comparator input-referred noise, rms, estimated from .noise | 82.045 uV | at most 350 | met on the schematic |
 | sf | comparator | decision_high 2.2859e-06..1.8, decision_low 8.3389e-07..1.8, diff_before -1.0969e-05, diff_after 0.0087492, cm_ref 0.58667..0.58669, cm_max 0.60106..0.60206, cm_min 0.58642..0.58644, clock_fall 3.2303e-08, comp_fall 3.4795e-08, clock_rise 5.574e-08, comp_rise 5.8213e-08, top_gain 0.79638, cm_kick_mv 15.388, input_after_high_uv 5.444, input_after_low_uv 3.8886, hysteresis_uv 1.5554, min_input_uv 5.444, decision_fall_ns 2.4921, decision_rise_ns 2.4724, decision_ns 2.4921 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 5.444 uV | at most 293 | met on the schematic |
 | sf | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 1.5554 uV | at most 117 | met on the schematic |
 | sf | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 15.388 mV | at most 100 | met on the schematic |
-| sf | noise | t_start 8.903e-09, t_end 1.0783e-08, v_end 0.61657, noise_uv 82.045 | Comparator input-referred noise, rms, estimated from .noise | 82.045 uV | at most 350 | met on the schematic |
-| sf | trim | t_release 2.005e-08, t_done 3.6542e-07, trim_cycles 44.207, bit_6 1.8, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.0004585, diff_step 0.0079062, decision 4.1302e-08..1.8, top_gain 0.74477, offset_trimmed_uv 2.9093, offset_untrimmed_mv 0.014546 | Trim search complete after reset release, on transistors | 44.207 cycles | at most 64 | met on the schematic |
-| sf | trimdac | range_mv 35.41, step_uv 562.25, dnl_uv 26.746, half_step_uv 266.13, half_fraction 0.47332 | Trim DAC range, the smaller of the two ends about the mid code | 35.41 mV | at least 30 | met on the schematic |
-| sf | ripple | no figures (unparsed figure 'ngspice had not finished after 75 minutes (patience = 3 triples every time-out); see build/crossed/sf/ripple/spec/ripple/sf/run.log' in build/crossed/sf/ripple.log) | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers |  uV | at most 586 | not measured |
-| sf | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers |  uV | at most 586 | not measured |
-| sf | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic |  LSB | at most 0.1 | not measured |
+| sf | trim | t_release 2.005e-08, t_done 3.6542e-07, trim_cycles 44.208, bit_6 1.8, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.00045762, diff_step 0.0079062, decision -0.00038174..1.8, top_gain 0.74486, offset_trimmed_uv 2.9096, offset_untrimmed_mv 0.014548 | Trim search complete after reset release, on transistors | 44.208 cycles | at most 64 | met on the schematic |
+| sf | ripple | value -0.32758..0.89803, ripple_uv 108, ripple_worst_uv 257.51, v_first 0.00046598, v_second -0.23447, lsb_uv 917.73, top_error_lsb 0.0021793 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 108 uV | at most 586 | met on the schematic |
+| sf | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 257.51 uV | at most 586 | met on the schematic |
+| sf | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.0021793 LSB | at most 0.1 | met on the schematic |
 | fs | stability | idd_ua 963.41, err_900_uv 2544.7, err_600_uv 2620, err_300_uv 8645, ugf_900_hz 1.5763e+06, lag_900_deg 89.178, pm_900_deg 90.822, loop_gain_900 56.734, ugf_600_hz 3.4938e+06, lag_600_deg 89.12, pm_600_deg 90.879, loop_gain_600 29.76, ugf_300_hz 1.2077e+06, lag_300_deg 87.848, pm_300_deg 92.152, loop_gain_300 24.744 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.822 deg | at least 60 | met |
 | fs | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.879 deg | at least 60 | met |
 | fs | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 92.152 deg | at least 60 | met |
+| fs | trimdac | range_mv 45.117, step_uv 716.5, dnl_uv 37.597, half_step_uv 343.25, half_fraction 0.47907 | Trim DAC range, the smaller of the two ends about the mid code | 45.117 mV | at least 30 | met on the schematic |
+| fs | noise | t_start 8.9126e-09, t_end 1.0153e-08, v_end 0.78422, noise_uv 98.322 | Comparator input-referred noise, rms, estimated from .noise | 98.322 uV | at most 350 | met on the schematic |
 | fs | comparator | decision_high 2.8395e-06..1.8, decision_low 1.7666e-06..1.8, diff_before 1.9618e-05, diff_after 0.0088341, cm_ref 0.57265..0.57284, cm_max 0.59477..0.60158, cm_min 0.57243..0.57261, clock_fall 3.2303e-08, comp_fall 3.4098e-08, clock_rise 5.574e-08, comp_rise 5.7487e-08, top_gain 0.80132, cm_kick_mv 28.743, input_after_high_uv 17.998, input_after_low_uv 14.868, hysteresis_uv 3.1301, min_input_uv 17.998, decision_fall_ns 1.7951, decision_rise_ns 1.7468, decision_ns 1.7951 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 17.998 uV | at most 293 | met on the schematic |
 | fs | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 3.1301 uV | at most 117 | met on the schematic |
 | fs | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 28.743 mV | at most 100 | met on the schematic |
-| fs | noise | t_start 8.9126e-09, t_end 1.0153e-08, v_end 0.78422, noise_uv 98.322 | Comparator input-referred noise, rms, estimated from .noise | 98.322 uV | at most 350 | met on the schematic |
-| fs | trim | t_release 2.005e-08, t_done 3.6541e-07, trim_cycles 44.206, bit_6 1.8, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.0014693, diff_step 0.0079789, decision 1.3774e-06..1.8, top_gain 0.65096, offset_trimmed_uv 17.8, offset_untrimmed_mv 0.012714 | Trim search complete after reset release, on transistors | 44.206 cycles | at most 64 | met on the schematic |
-| fs | trimdac | range_mv 45.117, step_uv 716.5, dnl_uv 42.397, half_step_uv 353.25, half_fraction 0.49302 | Trim DAC range, the smaller of the two ends about the mid code | 45.117 mV | at least 30 | met on the schematic |
-| fs | ripple | | | | | did not run, see build/crossed/fs/ripple.log |
+| fs | trim | t_release 2.005e-08, t_done 3.6543e-07, trim_cycles 44.208, bit_6 1.8, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.0014776, diff_step 0.0079786, decision -0.00018169..1.8, top_gain 0.6501, offset_trimmed_uv 12.697, offset_untrimmed_mv 0.012697 | Trim search complete after reset release, on transistors | 44.208 cycles | at most 64 | met on the schematic |
+| fs | ripple | value -0.33061..0.90254, ripple_uv 206.6, ripple_worst_uv 480.89, v_first 0.00047044, v_second -0.23746, lsb_uv 929.43, top_error_lsb 0.0043008 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 206.6 uV | at most 586 | met on the schematic |
+| fs | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 480.89 uV | at most 586 | met on the schematic |
+| fs | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.0043008 LSB | at most 0.1 | met on the schematic |
