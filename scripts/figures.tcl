@@ -5,16 +5,19 @@
 
 namespace eval figures {}
 
-# Returns {name value ...} as printed. With a label, only the line whose
-# corner (the first word before the colon) is that label counts.
+# Returns {name value ...} as printed. The line's head is the corner and
+# then only settings (name=value), so that a mismatch summary ("tt mismatch:")
+# is not taken for the nominal run. With a label, only the line whose corner
+# is that label counts.
 proc figures::parse {text bench {label ""}} {
     foreach line [split $text \n] {
         if {[string first "$bench " $line] != 0} continue
         set colon [string first ": " $line]
         if {$colon < 0} continue
         set head [string range $line [string length "$bench "] [expr {$colon - 1}]]
-        set corner [lindex [split $head] 0]
+        set settings [lassign [split $head] corner]
         if {$corner eq "" || ($label ne "" && $corner ne $label)} continue
+        if {[llength [lsearch -all -inline -not -regexp $settings {^\w+=\S+$}]] > 0} continue
         set figures {}
         foreach item [split [string range $line [expr {$colon + 2}] end] ,] {
             if {![regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]} {

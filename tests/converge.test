@@ -59,6 +59,11 @@ test figures-at "a line with parameter settings still counts" -body {
     dict get [dict get [converge::figures adc_gates "adc_gates tt rel_tol=0.00025 step_cap=0.5n: power_mw=2.26"] scalars] power_mw
 } -result 2.26
 
+test figures-mismatch-line "a mismatch summary line is not the nominal run's" -body {
+    set text "trim tt mismatch: kept=58..65(sigma 3.16), offset_trimmed_uv=19.4..195.7(sigma 79.8)\ntrim tt: kept=64, offset_trimmed_uv=8.2452"
+    dict get [dict get [converge::figures trim $text] scalars] offset_trimmed_uv
+} -result 8.2452
+
 test figures-other-bench "adc does not pick up adc_gates" -body {
     converge::figures adc "adc_gates tt: power_mw=2.26"
 } -returnCodes error -match glob -result {no figures of adc*}
