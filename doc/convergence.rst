@@ -36,13 +36,17 @@ Results at tt
 -------------
 
 All runs are nominal, on the schematic (the ripple bench with the extracted
-reference core), with the decks of this tree. ``adc``, ``ripple``,
-``comparator`` and the normal ``trim`` run come from ``make converge`` (the
-``adc`` pair into a folder of its own, ``build/converge_adc``); the tighter
+reference core), with the decks of this tree (but for comments, and the trim deck's
+tight_tr_tol, which only the script reads).
+``ripple``, ``comparator`` and the normal ``trim`` run come from
+``make converge``, and the ``adc`` pair from ``scripts/converge.tcl`` run
+by hand into a folder of its own (``build/converge_adc``). The tighter
 ``trim`` run was made by hand with the same ``signoff sim`` command and the
-same overrides, and summarised with the others by ``converge.tcl`` with 0
-workers. The table lists the figures that a row or a goal judges; the
-summary also compares every other printed scalar, and all of them held.
+same overrides. The script of that day stopped at the first figure printed
+as a range; each summary was then made again from the runs' logs by
+``converge.tcl`` with 0 workers, as it stands now. The table lists the
+figures that a row or a goal judges; the summaries also compare every other
+printed scalar, and all of them held.
 
 .. list-table::
    :header-rows: 1
@@ -57,21 +61,21 @@ summary also compares every other printed scalar, and all of them held.
    * - adc
      - ``code_error_lsb``
      - 0.712 LSB
-     - not finished
+     - 0.794 LSB
      - 0.129 LSB
-     - not shown
+     - converged
    * - adc
      - ``fs_vpp``
      - 1.1854 V
-     - not finished
+     - 1.1841 V
      - 5%
-     - not shown
+     - converged
    * - adc
      - ``trim_cycles``
-     - 44.74
-     - not finished
-     - 1.93
-     - not shown
+     - 44.741
+     - 44.740
+     - 2.24 (5%)
+     - converged
    * - ripple
      - ``ripple_uv``
      - 157.2 uV
@@ -127,10 +131,10 @@ summary also compares every other printed scalar, and all of them held.
      - 5%
      - converged
 
-The tighter ``adc`` run had run for over 60 CPU-minutes without finishing
-when this record was written, so the convergence of ``adc`` is not shown yet
-and stays in ``signoff/pending``. Its own settings gave the same codes (2 to
-1021) in three separate runs of the same tree.
+The tighter ``adc`` run took 7,174 s against 3,532 s on the same busy
+machine; its codes differ from the normal run's by one at eight of the
+sixteen conversions (2 to 1021 in both). The normal settings gave the same
+codes in three separate runs of the same tree.
 
 The settings were: ``adc`` 1 ns cap, reltol 1e-3, trtol 1, gear, then 0.5 ns,
 2.5e-4 and 0.5; ``ripple`` the same numbers with trapezoidal integration;
@@ -216,12 +220,15 @@ CPU time on a busy machine:
        after each rising clock edge
      - 3,279 s
      - codes 36, 172, 307, 443, 580, 715, 851, 986; 0.86 LSB
-   * - 20 ps cap, no bypass (this tree)
-     - over 127 CPU-minutes
-     - not finished when this record was written
+   * - 20 ps cap, no bypass (this tree), the reference
+     - 10,515 s
+     - codes 36, 172, 308, 444, 579, 715, 851, 987; 0.40 LSB
 
-The breakpoints resolve the decisions that trtol 7 steps over (0.86 LSB
-against 3.18), but they cost a quarter more than the setting they mend, and
-whether they are converged rests on the 20 ps run, which had not ended. The
-deck therefore keeps its own settings (trtol 7, bypass, 1 ns cap), and the
-row ``function_gates`` stays open in ``signoff/pending`` with these figures.
+Against the 20 ps reference, the breakpoints bring every code within one of
+it (four of eight differ by one), where trtol 7 alone is off by up to four,
+but their code error, 0.86 LSB, lies 0.45 LSB from the reference's 0.40,
+against an allowance of 0.16 LSB (a tenth of the margin): not converged, and
+a quarter dearer than the setting it mends. The deck therefore keeps its own
+settings (trtol 7, bypass, 1 ns cap), and the row ``function_gates`` stays
+open in ``signoff/pending`` with these figures. The power figure agrees
+within 0.2% in all three runs (2.205, 2.203 and 2.207 mW).

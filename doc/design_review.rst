@@ -163,10 +163,11 @@ the part that will cover a row once it exists; those parts stand in
        in one parameter line, and ``make converge`` reruns it with half the
        step cap and tighter tolerances.
      - Row ``function_gates`` (``adc_gates.code_error_lsb``, tt), open in
-       ``signoff/pending``. ``make converge`` showed ``ripple``, ``trim`` and
-       ``comparator`` converged at tt; the tighter ``adc`` run and the
-       gate-level bench's 20 ps reference had not finished, and both stand
-       in ``signoff/pending`` (see the convergence record).
+       ``signoff/pending``. ``make converge`` showed ``adc``, ``ripple``,
+       ``trim`` and ``comparator`` converged at tt. Against its 20 ps
+       reference the gate-level bench is not converged at trtol 7, nor with
+       breakpoints in the decision windows (convergence record), which
+       stands in ``signoff/pending``.
    * - V2
      - Every evaluation lifted the floating top plates' common mode by about
        0.36 V in the whole-ADC benches (551 mV in the comparator bench), as
@@ -213,8 +214,7 @@ the part that will cover a row once it exists; those parts stand in
        finger width, so it extracts 520 MOS devices, not 250. Later, each
        against a run it had to match: trapezoidal integration in the trim
        and ripple benches, 50 ps steps in the trimdac trials, the clock held
-       low through most of the ``adc`` bench's reset, and the longest
-       benches first in the configuration. A 100 ps cap in the trim bench,
+       low through most of the ``adc`` bench's reset. A 100 ps cap in the trim bench,
        trtol 7 in the ripple bench and trap in ``adc`` were tried and
        rejected (convergence record).
      - The wall time of each ``.ci/run``, recorded in the README; the bench

@@ -24,8 +24,9 @@ clocks of a 128 MHz clock. The reference buffers and their decaps are drawn
 ## Results
 
 The figures below were made by `make test` on a clean clone of commit
-8f14173 (its later commits change the crossed-corner runner, the docs, the pending list and one make target), which ran `signoff run` on `signoff/sar.toml` and
-`signoff/refbuf.toml` side by side. The reference ripple, settling and
+d6cdc43 (its later commits change only the docs, the pending list and a
+comment of the configuration), which ran `signoff run` on `signoff/sar.toml`
+and `signoff/refbuf.toml` side by side. The reference ripple, settling and
 stability rows run on the extracted reference core (capacitance only) with
 the schematic DAC and comparator. Every other figure comes from the
 schematic: the leaf cells netlisted from their xschem schematics, with
@@ -35,18 +36,18 @@ Offsets are the worst of 20 fixed-seed mismatch samples at each corner.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
-| function_tt, function | adc.code_error_lsb, after a best-fit gain and offset | at most 2 LSB | 0.57 | 1.70 | 0.77 | schematic |
+| function_tt, function | adc.code_error_lsb, after a best-fit gain and offset | at most 2 LSB | 0.71 | 1.68 | 0.81 | schematic |
 | | adc.fs_vpp, full scale from the fit | | 1.185 V | 1.177 V | 1.192 V | schematic |
-| function_gates (project) | adc_gates.code_error_lsb, synthesised controller on transistors | at most 2 LSB | not finished | | | schematic |
-| power | adc_gates.power_mw | at most 3 mW | not finished | | | schematic |
-| ref_ripple | ripple.ripple_uv, mid-scale pair | at most 586 uV | 158 | 131 | 202 | extracted core |
-| ripple_worst (project) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 376 | 309 | 474 | extracted core |
-| dac_settling (project) | ripple.top_error_lsb, against DAC edges 2 ns earlier | at most 0.1 LSB | 0.021 | 0.039 | 0.038 | extracted core |
-| offset_trimmed | trim.offset_trimmed_uv | at most 586 uV | 267 | 242 | 370 | schematic |
+| function_gates (project) | adc_gates.code_error_lsb, synthesised controller on transistors | at most 2 LSB | 3.18 (not converged, open) | | | schematic |
+| power | adc_gates.power_mw | at most 3 mW | 2.21 | | | schematic |
+| ref_ripple | ripple.ripple_uv, mid-scale pair | at most 586 uV | 157 | 131 | 202 | extracted core |
+| ripple_worst (project) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 374 | 309 | 471 | extracted core |
+| dac_settling (project) | ripple.top_error_lsb, against DAC edges 2 ns earlier | at most 0.1 LSB | 0.005 | 0.002 | 0.009 | extracted core |
+| offset_trimmed | trim.offset_trimmed_uv | at most 586 uV | 267 | 242 | 327 | schematic |
 | offset_untrimmed | trim.offset_untrimmed_mv (reported) | | 4.8 | 4.2 | 6.0 | schematic |
 | trim_time | trim.trim_cycles | at most 64 | 44.2 | 44.2 | 44.2 | schematic |
 | trim_range | trimdac.range_mv | at least 30 mV | 40.0 | 32.7 | 47.7 | schematic |
-| | trimdac.step_uv, dnl_uv, half_fraction | | 636, 34, 0.49 | 519, 29, 0.49 | 757, 42, 0.49 | schematic |
+| | trimdac.step_uv, dnl_uv, half_fraction | | 635, 36, 0.49 | 519, 29, 0.49 | 757, 37, 0.49 | schematic |
 | comparator_noise | noise.noise_uv, estimated from .noise | at most 350 uV | 86 | 62 | 123 | schematic |
 | comparator_min_input (project) | comparator.min_input_uv, right decision after either sign | at most 293 uV | 7.0 | 7.3 | 30.3 | schematic |
 | comparator_hysteresis (project) | comparator.hysteresis_uv | at most 117 uV | 1.6 | 1.6 | 3.0 | schematic |
@@ -56,7 +57,7 @@ Offsets are the worst of 20 fixed-seed mismatch samples at each corner.
 | sndr, sndr_stretch, model_agreement | on the real-number model | | not built | | | |
 | logic_bench, logic_reset, flow rows | controller bench and OpenROAD flow | | not built | | | |
 
-The ss_cold code error (1.70 LSB) holds its row with little margin. Its end
+The ss_cold code error (1.68 LSB) holds its row with little margin. Its end
 codes are 0 and 1023: the full scale there is 1.177 Vpp, just under the
 staircase's 1.18 V span, because the buffers' offsets narrow vrefp - vrefn
 (the stability bench reads vrefp 2.8 mV low and vrefn 8.1 mV high at
@@ -72,29 +73,60 @@ Rows that are not built, and figures that miss a target of the plan, are
 listed with their reasons in `signoff/pending`, which CI prints. The
 crossed corners (fast and hot at 1.71 V, slow and cold with R and C low,
 fast and hot with R and C high, sf and fs) are in `doc/crossed_corners.md`,
-made by `make crossed`.
+made by `make crossed`: every block bench met every row there, the worst
+being ripple_worst at 536 uV (fast and hot with R and C high).
+
+### Mismatch of the whole ADC
+
+`make function_mismatch` runs the `adc` bench at tt with four fixed-seed
+mismatch samples on the schematic (the DAC's 256 capacitor units and the
+trim DAC's units are separate instances, so their draws are independent) and
+the extracted reference core. Made outside CI, on the tree of commit d6cdc43:
+
+| Run | code_error_lsb | fs_vpp | Codes at -0.59 and +0.59 V |
+|---|---|---|---|
+| nominal | 0.71 | 1.1855 V | 2, 1021 |
+| sample 1 | 0.76 | 1.1852 V | 1, 1021 |
+| sample 2 | 0.68 | 1.1838 V | 1, 1022 |
+| sample 3 | 0.90 | 1.1835 V | 2, 1023 |
+| sample 4 | 0.61 | 1.1865 V | 3, 1021 |
+
+Every sample holds the 2 LSB of the function row. The trim took 44.74
+cycles in each.
+
+### Convergence
+
+`make converge` reruns `adc`, `ripple`, `trim` and `comparator` at tt with
+half their step cap and tighter tolerances; each figure moved by less than a
+tenth of its margin (`doc/convergence.rst`, which also records the choice of
+integration method and step for each bench). The gate-level bench is not
+converged at any setting that fits its time allowance, and stands open in
+`signoff/pending`.
 
 ### Bench cost
 
-CPU-minutes a run, from the file times of the same CI run on 8 cores, where
-every core was busy, so they are close to CPU time.
+Wall minutes a run, from the file times of the same CI run. Its first hour
+shared the 8 cores with up to four runs made outside CI (the convergence,
+mismatch and gate-level reference runs above), so the early benches ran
+slower than they would alone; the last half hour had the cores to itself.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| adc | 3 | 57 to 62 |
-| adc_gates | 1 | over 75 at trtol 1 (not finished); the deck is back at trtol 7 |
-| ripple (extracted core) | 3 | 33 |
-| trimdac | 3 | 13 |
-| comparator | 3 | 3.6 |
-| trim | 63 | 2.0 |
-| noise | 3 | 0.4 |
-| stability | 3 | 0.1 |
-| `signoff/refbuf.toml`, whole run | 1 | about 2 |
+| adc | 3 | 49 to 53 |
+| adc_gates | 1 | 43 |
+| ripple (extracted core) | 3 | 36 to 39 |
+| trimdac | 3 | 9 to 10 |
+| comparator | 3 | 3 to 5 |
+| trim | 63 | 2.7 on average, at most 3.5 |
+| noise | 3 | 0.5 |
+| stability | 3 | 0.1 to 0.3 |
+| `signoff/refbuf.toml`, whole run | 1 | about 3 |
 
-The whole `.ci/run` had run for over 100 minutes of wall time when this was
-written, with the gate-level bench still going, far over the 30-minute aim
-and the 45-minute bound, mostly because of `adc`, `adc_gates` and `ripple`
-(listed in `signoff/pending`).
+The whole `.ci/run` took 92 minutes (5,491 s) of wall time, over the 30-minute aim
+and the 45-minute bound. In this run signoff started the ripple and trim runs
+first and the three `adc` runs, the longest, 36 minutes in, which
+follows the order of the rows (the locked rows first), not that of the
+benches. The costs stand in `signoff/pending`.
 
 ## Getting started
 
