@@ -94,7 +94,7 @@ clean:
 
 # each bench of CONVERGE_BENCHES with its own settings and with half its step
 # cap and tighter tolerances, at tt without mismatch, CONVERGE_WORKERS runs at
-# a time (about 90 minutes of wall time on 8 cores)
+# a time (the tighter adc run, the longest, took 7,174 s on a busy machine)
 CONVERGE_BENCHES ?= adc ripple trim comparator
 CONVERGE_WORKERS ?= 8
 .PHONY: converge
