@@ -5,9 +5,9 @@ guelder-sar whole ADC, controller by d_cosim: power-up, trim and a 16-step stair
 * input staircase from -0.59 V to +0.59 V differential, one step a conversion
 .param vlo=-0.59 dv={1.18/15}
 * falling edge n sits at 1.05n + (n + 0.5) tper; reset release at 2 us makes
-* falling edge 306 the first sampling edge, so the input moves at edge 298
+* falling edge 313 the first sampling edge, so the input moves at edge 305
 * of each conversion, during the previous conversion's decisions
-.param tch0={1.05n + 298.5*tper} tread0={1.05n + 318.5*tper}
+.param tch0={1.05n + 305.5*tper} tread0={1.05n + 325.5*tper}
 .csparam tper={tper}
 .csparam tconv={tconv}
 .csparam tread0={tread0}
@@ -108,9 +108,9 @@ xadc vdd vss vinp vinn ref900 ref600 ref300 clk sample top_short comp_en trim_6 
 + dacn_hi_0 dacn_lo_7 dacn_lo_6 dacn_lo_5 dacn_lo_4 dacn_lo_3 dacn_lo_2 dacn_lo_1 dacn_lo_0 comp
 + sar_analog
 
-* controller input on comp: 14 cell pins (34 fF in the typical Liberty) and
-* the netlist writer's wire estimate of 15 fF
-ccomp_load comp vss 49f
+* comp as routed: the controller's cell inputs on it and its wire, from the flow
+.include $ROOT/benches/routed_comp.spice
+xcomp_load comp vss dvdd routed_comp
 
 * controller: Icarus through d_cosim, 50 ps bridge edges
 * The model's delay is the clock-to-output of the negative-edge flop

@@ -71,9 +71,9 @@ xadc vdd vss vinp vinn ref900 ref600 ref300 clk sample top_short comp_en trim_6 
 + dacn_hi_0 dacn_lo_7 dacn_lo_6 dacn_lo_5 dacn_lo_4 dacn_lo_3 dacn_lo_2 dacn_lo_1 dacn_lo_0 comp
 + sar_analog
 
-* controller input on comp: 14 cell pins (34 fF in the typical Liberty) and
-* the netlist writer's wire estimate of 15 fF
-ccomp_load comp vss 49f
+* comp as routed: the controller's cell inputs on it and its wire, from the flow
+.include $ROOT/benches/routed_comp.spice
+xcomp_load comp vss dvdd routed_comp
 
 * controller: Icarus through d_cosim, 50 ps bridge edges
 * The model's delay is the clock-to-output of the negative-edge flop

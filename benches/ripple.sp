@@ -62,6 +62,9 @@ vtrim_high trim_high 0 {vdd}
 vtrim_low trim_low 0 0
 xcmp vdd vss clk comp_en topn topp trim_high trim_low trim_low trim_low trim_low trim_low trim_low trim_low
 + comp sar_comp
+* comp as routed, from the controller's flow
+.include $ROOT/benches/routed_comp.spice
+xcomp_load comp vss vdd routed_comp
 
 * the SAR sequence from bench sources, through the controller's output drive
 asequence [d_sample d_top_short d_comp_en d_dacp_hi_8 d_dacp_hi_7 d_dacp_hi_6 d_dacp_hi_5

@@ -35,7 +35,9 @@ export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export CORE_UTILIZATION = 35
+# At 35% the core of 347 cells ends under the last met4 strap, whose via
+# stacks then sit beside the right-edge pins (18 met3 spacing markers).
+export CORE_UTILIZATION = 34
 export PLACE_DENSITY = 0.55
 
 export NUM_CORES ?= 2

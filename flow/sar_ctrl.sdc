@@ -23,8 +23,10 @@ set_timing_derate -late 1.05
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# comparator decision, 2.0 ns after the rising edge that fires it
-set_input_delay {*}$outside -max 2.0 [get_ports comp]
+# The comparator freezes comp at most this long after the rising edge that
+# fires it. scripts/flow.tcl reads comp_max_delay for the room left on comp.
+set comp_max_delay 2.4
+set_input_delay {*}$outside -max $comp_max_delay [get_ports comp]
 set_input_delay {*}$outside -min 0.0 [get_ports comp]
 
 # trim settings from a rising-edge register outside and its wire

@@ -6,7 +6,9 @@
 // It then converts continuously, 16 clocks a conversion: six clocks of
 // tracking, ten decisions with Vcm-based switching, and the code on the next
 // rising edge. The comparator fires on the rising edge, so everything that
-// captures it or drives the analog side sits on the falling edge.
+// captures it or drives the analog side sits on the falling edge. Only the
+// DAC registers and one decision register take comp, and the search and the
+// code read that register a clock later.
 
 module sar_ctrl (
   input  logic       clk,
@@ -84,6 +86,8 @@ module sar_ctrl (
         end
       end
 
+      // six clocks a bit: the first edge reads the decision taken at the
+      // previous trim code, the next five read this bit's votes
       SEARCH: begin
         votes_taken_next = votes_taken + 3'd1;
         if (last_vote) begin
@@ -105,14 +109,14 @@ module sar_ctrl (
   end
 
   // The decision reaches the falling edge with under 2 ns to spare, so the
-  // registers that take it are picked a clock ahead, and comp only chooses
-  // between two next values that are ready before it arrives. decide[k]
-  // marks the edge whose decision moves capacitor k (C7 after decision 1,
-  // the P-side dummy after decision 9), last the edge of decision 10,
-  // keep[i] and trial[i] the fifth vote on trim bit i and on the bit above
-  // it. They are decoded from the phase and vote counts alone, which keeps
-  // the late trim_ovr out of them. No decision falls on the edge that enters
-  // a state, so nothing is lost.
+  // DAC registers that take it are picked a clock ahead, and comp only
+  // chooses between two next values that are ready before it arrives.
+  // decide[k] marks the edge whose decision moves capacitor k (C7 after
+  // decision 1, the P-side dummy after decision 9), last the edge of
+  // decision 10. keep[i] and trial[i] mark the edge that reads the fifth
+  // vote on trim bit i and on the bit above it. They are decoded from the
+  // phase and vote counts alone, which keeps the late trim_ovr out of them.
+  // No decision falls on the edge that enters a state, so nothing is lost.
   logic [8:0] decide, decide_next;
   logic       last, last_next;
   logic       hold_sample, hold_sample_next;
@@ -129,7 +133,7 @@ module sar_ctrl (
     end
     last_next        = (state == CONVERT) && (phase == 4'd14);
     hold_sample_next = (state == CONVERT) && (phase == 4'd4);
-    last_vote_next   = (state == SEARCH) && (votes_taken == 3'(Votes - 2));
+    last_vote_next   = (state == SEARCH) && (votes_taken == 3'(Votes - 1));
     for (int i = 0; i < 7; i++) begin
       keep_next[i]  = last_vote_next && (bit_index == 3'(i));
       trial_next[i] = last_vote_next && (bit_index == 3'(i + 1));
@@ -162,15 +166,23 @@ module sar_ctrl (
     end
   end
 
+  // Every comparator decision, for the search and the code. It is the
+  // only register besides the DAC's on comp, so the comp net stays small.
+  logic decision;
+
+  always_ff @(negedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) decision <= 1'b0;
+    else             decision <= comp;
+
   // Votes so far, as the flags at_least[n] (n high votes or more). The
-  // fifth vote keeps the bit with at_least[2] if comp is high, otherwise
-  // with at_least[3], so no adder sits behind comp.
+  // fifth vote keeps the bit with at_least[2] if it is high, otherwise
+  // with at_least[3].
   logic [3:1] at_least, at_least_if_high, at_least_if_low;
 
   always_comb begin
     at_least_if_low  = at_least;
     at_least_if_high = at_least;
-    if (state == SEARCH) at_least_if_high = {at_least[2:1], 1'b1};
+    if (state == SEARCH && votes_taken != '0) at_least_if_high = {at_least[2:1], 1'b1};
     if (enter_search || last_vote) begin
       at_least_if_low  = '0;
       at_least_if_high = '0;
@@ -179,7 +191,7 @@ module sar_ctrl (
 
   always_ff @(negedge clk or negedge rst_sync_n)
     if (!rst_sync_n) at_least <= '0;
-    else             at_least <= comp ? at_least_if_high : at_least_if_low;
+    else             at_least <= decision ? at_least_if_high : at_least_if_low;
 
   // status and analog controls
   logic ready;
@@ -235,7 +247,7 @@ module sar_ctrl (
 
   always_ff @(negedge clk or negedge rst_sync_n)
     if (!rst_sync_n) trim <= 7'd64;
-    else             trim <= comp ? trim_if_high : trim_if_low;
+    else             trim <= decision ? trim_if_high : trim_if_low;
 
   // DAC registers, cleared by the edge of decision 10. The N side finds that
   // edge from its own register, one clock after the dummy's decision, so
@@ -280,19 +292,14 @@ module sar_ctrl (
   assign dacn_hi = dacn_hi_copy;
   assign dacn_lo = dacn_lo_copy;
 
-  // code bits, result[1] from the P-side dummy alone
-  logic [9:0] result;
+  // Code bits, MSB first. The ten decisions come on ten edges in a row, so
+  // the earlier nine are shifted in a clock late and the tenth is still in
+  // decision when the code is loaded. result[0] is the P-side dummy's.
+  logic [8:0] result;
 
-  always_ff @(negedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      result <= '0;
-    end else begin
-      for (int k = 0; k < 8; k++)
-        if (decide[k]) result[k + 2] <= comp;
-      if (decide[8]) result[1] <= comp;
-      if (last)      result[0] <= comp;
-    end
-  end
+  always_ff @(negedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) result <= '0;
+    else             result <= {result[7:0], decision};
 
   // output register, on the rising edge after the last decision
   always_ff @(posedge clk or negedge rst_sync_n) begin
@@ -301,7 +308,7 @@ module sar_ctrl (
       dvalid <= 1'b0;
     end else begin
       dvalid <= ready;
-      if (ready) dout <= result;
+      if (ready) dout <= {result, decision};
     end
   end
 

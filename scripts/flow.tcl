@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Stock OpenROAD flow on sar_ctrl to the routed design, its violations and
-# worst slacks, and the routed loads of the analog lines for the ADC benches.
+# worst slacks, the routed loads of the analog lines and of comp for the ADC
+# benches, and the room that the routed comp paths leave the comparator.
 
 namespace eval flow {
     # corner, Liberty
@@ -82,21 +83,39 @@ proc flow::violations {drc_report route_log} {
 }
 
 # One corner's timing as the session below writes it: "setup_slack_ns = X",
-# "hold_slack_ns = X" and a "load NET FARADS" line for each analog port.
+# "hold_slack_ns = X", a "load NET FARADS" line for each analog port and for
+# comp, a "comp_pin CELL PIN OUTPUTS" line for each cell input on comp, the
+# worst setup slack from comp, comp's max input delay and the clock period.
 proc flow::read_timing {path} {
     variable number
-    set timing [dict create loads {}]
+    set timing [dict create loads {} comp_pins {}]
+    # line name, key, what it is
+    set times {
+        setup_slack_ns setup {setup slack}
+        hold_slack_ns hold {hold slack}
+        comp_slack_ns comp_slack {setup slack from comp}
+        comp_max_delay_ns comp_max_delay {max input delay of comp}
+        period_ns period {clock period}
+    }
+    set keys {}
+    foreach {name kind what} $times {
+        dict set keys $name [list $kind $what]
+    }
     foreach line [split [flow::read_text $path] \n] {
         set line [string trim $line]
         if {$line eq ""} continue
-        if {[regexp {^(setup|hold)_slack_ns = (\S+)$} $line -> kind value]} {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [dict exists $keys $name]} {
+            lassign [dict get $keys $name] kind what
             if {![regexp $number $value] || abs($value) > 1e3} {
-                error "$kind slack in $path is not a finite time: $value"
+                error "$what in $path is not a finite time: $value"
             }
             if {[dict exists $timing $kind]} {
-                error "two $kind slacks in $path"
+                error "two lines of $name in $path"
             }
             dict set timing $kind $value
+        } elseif {[regexp {^comp_pin (sky130_fd_sc_hd__\w+) (\w+) (\S+)$} $line -> cell pin outputs]} {
+            set outputs [expr {$outputs eq "-" ? {} : [split $outputs ,]}]
+            dict lappend timing comp_pins [list $cell $pin $outputs]
         } elseif {[regexp {^load (\S+) (\S+)$} $line -> net value]} {
             # an unannotated net would read 0
             if {![regexp $number $value] || $value <= 0 || $value > 1e-11} {
@@ -107,10 +126,16 @@ proc flow::read_timing {path} {
             error "unparsed line in $path: $line"
         }
     }
-    foreach kind {setup hold} {
+    foreach {name kind what} $times {
         if {![dict exists $timing $kind]} {
-            error "no $kind slack in $path"
+            error "no $what in $path"
         }
+    }
+    if {![llength [dict get $timing comp_pins]]} {
+        error "no cell on comp in $path"
+    }
+    if {![dict exists $timing loads comp]} {
+        error "no wire load of comp in $path"
     }
     return $timing
 }
@@ -156,6 +181,105 @@ proc flow::spice_loads {loads command} {
     return "[join $lines \n]\n"
 }
 
+# The room on comp at one corner: the largest max input delay that leaves
+# the comp paths zero setup slack, and t_comp, what is left of the half
+# period from the falling edge that captures comp. Both count from the clock
+# point of the SDC's port delays.
+proc flow::comp_window {timing} {
+    set limit [expr {[dict get $timing comp_max_delay] + [dict get $timing comp_slack]}]
+    return [dict create limit $limit t_comp [expr {[dict get $timing period] / 2.0 - $limit}]]
+}
+
+# Junction areas for a device line of the kit's cells, which has none: a
+# diffusion 0.29 um long beside the gate, as scripts/gates2spice.tcl adds them.
+proc flow::with_junctions {line} {
+    if {![regexp -nocase {\sw=([0-9.e+-]+)u\s} "$line " -> width]} {
+        error "no width in device line '$line'"
+    }
+    set w [expr {$width * 1e-6}]
+    set area [format %.4g [expr {0.29 * $w}]]
+    set perimeter [format %.4g [expr {2 * ($w + 0.29)}]]
+    return "$line ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
+# Pin order and lines of the kit's cells named in cells, from its SPICE file
+proc flow::kit_cells {path cells} {
+    set found [dict create]
+    set cell ""
+    foreach line [split [flow::read_text $path] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
+            set cell [expr {$name in $cells ? $name : ""}]
+            if {$cell ne ""} {
+                dict set found $cell pins [regexp -all -inline {\S+} $rest]
+                dict set found $cell lines [list $line]
+            }
+        } elseif {$cell ne ""} {
+            if {[regexp -nocase {^X\S*\s.*sky130_fd_pr__[np]fet} $line]} {
+                set line [flow::with_junctions $line]
+            }
+            dict with found $cell {lappend lines $line}
+            if {[regexp -nocase {^\.ends} $line]} {set cell ""}
+        }
+    }
+    foreach cell $cells {
+        if {![dict exists $found $cell]} {
+            error "cell $cell has no subcircuit in $path"
+        }
+    }
+    return $found
+}
+
+# The routed comp net as the subcircuit routed_comp (comp vss dvdd): each cell
+# input on it as the kit's cell on transistors, its other inputs low, and the
+# wire as one capacitor. The cells get names of their own here, so the file
+# can sit beside the synthesised netlist's copies.
+proc flow::spice_comp {pins wire cells_path command} {
+    variable number
+    if {![llength $pins]} {
+        error "no cell on comp"
+    }
+    if {![regexp $number $wire] || $wire <= 0 || $wire > 1e-11} {
+        error "wire load of comp is not a capacitance: $wire"
+    }
+    set types [lsort -unique [lmap entry $pins {lindex $entry 0}]]
+    set cells [flow::kit_cells $cells_path $types]
+    set supplies {VGND vss VNB vss VPWR dvdd VPB dvdd}
+
+    set lines [list "* generated by $command" \
+        "* routed comp net of the controller: its cell inputs on transistors, and its wire from OpenRCX at the flow's nominal rules" \
+        ".subckt routed_comp comp vss dvdd"]
+    set count 0
+    foreach entry $pins {
+        lassign $entry type pin outputs
+        incr count
+        set nets {}
+        foreach cell_pin [dict get $cells $type pins] {
+            if {[dict exists $supplies $cell_pin]} {
+                lappend nets [dict get $supplies $cell_pin]
+            } elseif {$cell_pin eq $pin} {
+                lappend nets comp
+            } elseif {$cell_pin in $outputs} {
+                lappend nets "out_${count}_$cell_pin"
+            } else {
+                lappend nets vss
+            }
+        }
+        if {"comp" ni $nets} {
+            error "cell $type has no pin $pin"
+        }
+        lappend lines "xload_$count [join $nets] routed_comp_$type"
+    }
+    lappend lines [format "cwire comp vss %.2ff" [expr {$wire * 1e15}]] ".ends routed_comp" "" \
+        "* the kit's cells, with junction areas added"
+    foreach type $types {
+        set body [dict get $cells $type lines]
+        set first [lindex $body 0]
+        regsub -nocase {^(\.subckt\s+)} $first "\\1routed_comp_" first
+        lappend lines $first {*}[lrange $body 1 end]
+    }
+    return "[join $lines \n]\n"
+}
+
 # Timing session of one corner, with only that corner's Liberty loaded
 proc flow::timing_script {results liberty sdc out report} {
     set ports [flow::analog_ports]
@@ -173,18 +297,44 @@ set_propagated_clock [all_clocks]
 report_checks -path_delay max -group_path_count 5 -fields {slew cap fanout} -digits 3 > @REPORT@
 report_checks -path_delay min -group_path_count 5 -digits 3 >> @REPORT@
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> @REPORT@
+report_checks -from [get_ports comp] -path_delay max -fields {slew cap fanout} -digits 3 >> @REPORT@
 
 set scene [sta::cmd_scene]
 set fh [open @OUT@ w]
 puts $fh "setup_slack_ns = [format %.4f [worst_slack -max]]"
 puts $fh "hold_slack_ns = [format %.4f [worst_slack -min]]"
+
+# comp paths, against the SDC's own comp delay and period
+set ends [find_timing_paths -from [get_ports comp] -path_delay max -group_path_count 1]
+if {[llength $ends] != 1 || [[lindex $ends 0] is_unconstrained]} {
+    error "no constrained path from comp"
+}
+puts $fh "comp_slack_ns = [format %.4f [sta::time_sta_ui [[lindex $ends 0] slack]]]"
+puts $fh "comp_max_delay_ns = $::comp_max_delay"
+puts $fh "period_ns = $::period"
+
 # the net on a port keeps the port's name
-foreach port @PORTS@ {
+foreach port [concat @PORTS@ comp] {
     set net [get_nets -quiet $port]
     if {[llength $net] != 1} {
         error "no net $port"
     }
     puts $fh "load $port [$net wire_capacitance $scene max]"
+}
+
+# cell inputs on comp, with their cells' outputs
+foreach iterm [[[ord::get_db_block] findNet comp] getITerms] {
+    set master [[$iterm getInst] getMaster]
+    set outputs {}
+    foreach mterm [$master getMTerms] {
+        if {[$mterm getSigType] eq "SIGNAL" && [$mterm getIoType] eq "OUTPUT"} {
+            lappend outputs [$mterm getName]
+        }
+    }
+    if {![llength $outputs]} {
+        set outputs -
+    }
+    puts $fh "comp_pin [$master getName] [[$iterm getMTerm] getName] [join $outputs ,]"
 }
 close $fh
 }]
@@ -222,7 +372,6 @@ proc flow::run {root} {
 
     # each corner in its own session
     set timings {}
-    set loads {}
     foreach {corner liberty} $corners {
         set lib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib $liberty.lib]
         set out [file join $work timing_$corner.txt]
@@ -238,28 +387,41 @@ proc flow::run {root} {
         set timing [flow::read_timing $out]
         lappend timings $timing
         if {$corner eq "slow"} {
-            set loads [dict get $timing loads]
+            set slow $timing
         }
     }
     set worst [flow::worst $timings]
+    set window [flow::comp_window $slow]
 
-    # By hand the committed loads of the adc bench are renewed. Under signoff
-    # they stay in the run folder, since benches read the committed file
+    # By hand the committed loads of the benches are renewed. Under signoff
+    # they stay in the run folder, since benches read the committed files
     # while this runs. Written whole, then moved, so no bench reads half a file.
-    if {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $work routed_loads.spice]
-    } else {
-        set path [file join $root benches routed_loads.spice]
+    set command "tclsh scripts/flow.tcl"
+    set kit_cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set files [dict create \
+        routed_loads.spice [flow::spice_loads [dict get $slow loads] $command] \
+        routed_comp.spice [flow::spice_comp [dict get $slow comp_pins] [dict get $slow loads comp] \
+            $kit_cells $command]]
+    dict for {name text} $files {
+        if {[info exists env(SIGNOFF_DIR)]} {
+            set path [file join $work $name]
+        } else {
+            set path [file join $root benches $name]
+        }
+        set fh [open $path.new w]
+        puts -nonewline $fh $text
+        close $fh
+        file rename -force $path.new $path
     }
-    set fh [open $path.new w]
-    puts -nonewline $fh [flow::spice_loads $loads "tclsh scripts/flow.tcl"]
-    close $fh
-    file rename -force $path.new $path
 
     puts "flow: routed in $wall s of wall time, work in $work"
+    puts "flow: comp reaches [llength [dict get $slow comp_pins]] cell inputs,\
+        [format %.2f [expr {[dict get $slow loads comp] * 1e15}]] fF of wire"
     puts "violations = $violations"
     puts [format "setup_slack_ns = %.4f" [dict get $worst setup]]
     puts [format "hold_slack_ns = %.4f" [dict get $worst hold]]
+    puts [format "comp_delay_limit_ns = %.4f" [dict get $window limit]]
+    puts [format "t_comp_ns = %.4f" [dict get $window t_comp]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

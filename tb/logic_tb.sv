@@ -10,7 +10,7 @@ module logic_tb;
   localparam real Lsb = 1.2 / 1024.0;      // V, differential
   localparam real Tie = 1.0e-3;            // LSB either side of a code edge
   localparam int  ReportLimit = 20;
-  localparam int  TrimClocks = 46;         // release to trim_done, search included
+  localparam int  TrimClocks = 53;         // release to trim_done, search included
   localparam int  OverrideClocks = 12;     // release to trim_done, trim_ovr high
 
   logic       clk = 1'b0;
