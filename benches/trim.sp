@@ -6,10 +6,10 @@ guelder-sar comparator trim: power-up search, then trip points at the kept code 
 * 0.2 ps), so the tighter convergence run keeps trtol 1 (tight_tr_tol).
 .param step_cap=50p rel_tol=1e-3 tr_tol=1 device_bypass=0 tight_tr_tol=1
 .param diagnose=0
-* The search ends near falling edge 46. The trip-point trials follow from edge
-* 47 in the search's own timing: the top plates stay floating, and each trial
+* The search ends near falling edge 53. The trip-point trials follow from edge
+* 54 in the search's own timing: the top plates stay floating, and each trial
 * is one bottom-plate move and one decision a clock.
-.param tstart={1.05n + 47.5*tper} trials=21
+.param tstart={1.05n + 54.5*tper} trials=21
 .csparam tper={tper}
 .csparam tstart={tstart}
 .csparam trials={trials}
@@ -49,6 +49,10 @@ xresetn vdd vss top_short topn vcm top_reset
 
 .include cells/sar_comp.spice
 xcmp vdd vss clk comp_en topn topp trim_6 trim_5 trim_4 trim_3 trim_2 trim_1 trim_0 trimh comp sar_comp
+
+* controller input on comp, as routed
+.include benches/routed_comp.spice
+xroute comp vss vdd routed_comp
 
 * controller: Icarus through d_cosim, 50 ps bridge edges
 aclk_in [clk rst_n comp low low low low low low low low]

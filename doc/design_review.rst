@@ -3,8 +3,13 @@ Design review
 
 The plan was reviewed before any design work by reviewers who saw only the
 specification and the plan, and again later by a reader of the plan alone.
-Each row below is a fault that they showed with a failing case, the fix that
-the design took, and the bench or run that covers it.
+The built design was then read as at a design review (rows B), and the plan
+for the comparator that freezes its output was worked through at the corners
+before it was built (rows F and M). Each row below is a fault that they
+showed with a failing case, the fix that the design took, and the bench or
+run that covers it. Rows B5 (device stress in the bootstrapped switch) and
+B7 (the model's capacitor mismatch) are not built yet and stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -46,11 +51,14 @@ the design took, and the bench or run that covers it.
      - The whole CI run on 8 cores: adc_gates over reset and 16 conversions
        costs about 45 CPU-minutes and the run about 300.
      - Serious
-     - adc_gates starts its decaps by .ic with trim_ovr high and runs 1 + 8
-       conversions. Trip points come from a binary search of top-plate steps.
+     - adc_gates starts from an operating point whose nodesets put the
+       decaps near their levels (an .ic would pin them away from each
+       buffer's own offset), with trim_ovr high, and runs 1 + 8 conversions.
+       Trip points come from a binary search of top-plate steps.
      - The wall time that ``.ci/run`` prints at every landing. adc_gates
-       still takes 21 to 23 CPU-minutes a run without device bypass, and is
-       listed in ``signoff/pending``.
+       runs at trtol 7 with device bypass and still takes about 45
+       CPU-minutes a run. Its cost and its unconverged code error are listed
+       in ``signoff/pending``.
    * - R5
      - Model against transistors with a 3.98 MHz tone: sampling delay and the
        buffers' DC errors put the model up to 5 LSB off.
@@ -114,7 +122,7 @@ the design took, and the bench or run that covers it.
      - One decision per trim bit at 250 uV rms of noise leaves more than
        586 uV after about 3% of power-ups.
      - Minor
-     - Majority of five decisions per bit, done by clock 46.
+     - Majority of five decisions per bit, done by clock 53 (six clocks a bit, since the search reads each decision a clock late).
      - ``trim_cycles`` from the ``trim`` and ``adc`` benches, and the model
        bench's ``trim_residual_uv``, a search with the comparator's noise at
        every corner and sample. A rate over many power-ups is not run.
@@ -269,3 +277,134 @@ the design took, and the bench or run that covers it.
        ``cells/cdac.spice``, the stability bench adds it by hand, and
        nodesets name nets outside the core.
      - ``stability`` in both configurations, ``ripple`` and ``adc``.
+   * - B1
+     - ss_cold: the comparator moved comp 3.0 ns after the clock for 50 mV
+       and 3.7 to 3.8 ns for 10 to 30 uV, while the routed controller was
+       timed with comp arriving 2.0 ns after the rising edge. No bench could
+       show it, since every transistor bench captured comp through d_cosim
+       with no setup time.
+     - Serious
+     - The comparator freezes comp at a fixed time after each rising edge,
+       every decision of 10 uV beyond the trip point comes before that time,
+       and the SDC's max input delay on comp (2.4 ns) is at least that
+       time. Only the DAC registers and one decision flop take comp, so the
+       routed path from the comp port to setup (t_comp) fell from about 1.78
+       to 1.45 ns at the slow library.
+     - Rows ``comparator_freeze`` and ``comparator_window`` at every corner,
+       and ``setup_slack`` and ``hold_slack`` of the ``flow`` bench with the
+       SDC's input delay. The crossed corners are not run yet
+       (``signoff/pending``).
+   * - B2
+     - ``cells/comparator.sch`` is a dynamic preamplifier followed by a
+       latch, while the documents called it a StrongARM.
+     - Serious
+     - A plain StrongARM does not fit the 0.6 V common mode at 1.71 V (F1),
+       so the comparator stays a dynamic PMOS-input preamplifier followed by
+       a StrongARM latch, and the README, the datasheet and the model call
+       it so.
+     - The documents. No bench can cover a name.
+   * - B3
+     - Every leaf netlist held kit devices only, with no wire capacitance,
+       though the comparator's drains set the trim step and the noise.
+     - Serious
+     - comparator and comp_trim carry 2 fF on each internal net and 5 fF on
+       a net with more than eight device terminals, and ``sar_comp`` puts
+       8 fF on each drain, which runs across the trim bank. The other
+       leaves follow with the device-stress bench.
+     - Every comparator and trim row. The other leaves' loads stand in
+       ``signoff/pending`` (``leaf_wire_loads``).
+   * - B4
+     - The clean-clone ``.ci/run`` took 93 to 108 minutes, with the three
+       ``adc`` runs started 39 minutes in, and comp_trim was 340 of the trim
+       bench's 380 devices.
+     - Serious
+     - The locked rows list the longest benches first, so the whole-ADC runs
+       start at once. comp_trim is 89 MOSFETs in place of 340, each unit
+       group one device.
+     - The wall time of each ``.ci/run``, in the README. Over 45 minutes it
+       stands in ``signoff/pending`` (``ci_time``).
+   * - B6
+     - ``adc``, ``adc_gates`` and ``agreement`` run with the extracted
+       reference core, but their figures were labelled "schematic".
+     - Minor
+     - Each figure in the README and the datasheet names its view, and these
+       three read "schematic with the extracted reference core".
+     - The documents.
+   * - B8
+     - Stale text: row R4 here (decaps started by .ic), the failure note on
+       the single-stage comparator (decisions in 1.27 to 1.35 ns at ss_cold,
+       true only before the kick fix), and the README's aside on commits
+       after its CI run.
+     - Minor
+     - Each corrected with the comparator change.
+     - The documents.
+   * - F1
+     - An NMOS-input StrongARM at the 0.6 V common mode: at ss_cold the lvt
+       pair sits at its threshold and its drains take 1.6 to 2.5 ns to reach
+       the latch.
+     - Serious
+     - The comparator stays a dynamic PMOS-input preamplifier followed by a
+       StrongARM latch, and its speed comes from the tail.
+     - ``move_small_ns`` and ``decision_ns`` of the ``comparator`` bench at
+       every corner.
+   * - F2
+     - A clocked tail whose current follows the corner spreads the trim step
+       by 1.9 to 2.2 over the corners, against the 1.6 that 0.50 to 0.80 mV
+       allows.
+     - Serious
+     - Not met. The biased tail that makes the comparator fast follows
+       its bias leaf, whose current rises at ff_hot, and the step spreads by
+       1.88 (511 to 962 uV). The trimmed offset still holds its row with 20
+       samples at every corner. The attempts stand in ``signoff/pending``
+       (``trim_step``).
+     - ``step_uv`` of the ``trimdac`` bench at every corner, and the rows
+       ``trim_range`` and ``offset_trimmed``.
+   * - F3
+     - comp reaches five or more flops for each decision through paths of
+       different length, so a late decision can be read two ways, and a
+       mid-scale DC input would read near 0 or 1023 in an estimated 0.4 to
+       1.2% of conversions at ss_cold.
+     - Serious
+     - The freeze: the SR latch takes no set or reset from a fixed time
+       after each rising edge, so every flop reads the same bit, stale or
+       not, and the code moves by at most one LSB.
+     - ``freeze_ns`` of the ``comparator`` bench, whose bisection onto the
+       freeze boundary fails the run if comp moves or leaves its rail after
+       it, and the ``flow`` bench's setup slack against it.
+   * - M1
+     - A 10 uV input with no reference point is meaningless while up to
+       117 uV of hysteresis is allowed.
+     - Minor
+     - 10 uV beyond the trip point measured in the same run after a decision
+       of the opposite sign.
+     - ``move_small_ns`` of the ``comparator`` bench.
+   * - M2
+     - PMOS trim units whose gate sits on a drain precharged high barely
+       switch (0.005 to 0.08 fF).
+     - Minor
+     - None needed: the bank sits on the preamplifier's drains, which
+       integrate up from vss.
+     - ``step_uv`` and ``range_mv`` of the ``trimdac`` bench.
+   * - M3
+     - Half a step plus DNL under 0.43 mV leaves 30 uV of DNL at a 0.80 mV
+       step, not the 0.1 mV once written.
+     - Minor
+     - The plan states 30 uV.
+     - ``dnl_uv`` of the ``trimdac`` bench, and ``offset_trimmed`` with 20
+       samples.
+   * - M4
+     - The comparator's drains are ports of both leaves, so the wire-load
+       rule gave them nothing, though 8 fF takes the range at ss_cold from
+       31.5 to 30.0 mV.
+     - Minor
+     - A net that joins two leaves gets its load in the level that joins
+       them. ``sar_comp`` puts 8 fF on each drain.
+     - ``range_mv`` of the ``trimdac`` bench at ss_cold (row
+       ``trim_range``).
+   * - M5
+     - The DAC row gave C7 3 ns to settle at ss_cold, against the 2.4 ns that
+       the controller timing leaves.
+     - Minor
+     - C7 must settle within 2.0 ns.
+     - Row ``dac_settling`` (``ripple.top_error_lsb``), with the controller's
+       output delay in the DAC edges.

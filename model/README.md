@@ -115,7 +115,7 @@ With `noiseless=1`, zero delays and taus, offset 0 and references far stiffer th
 
 | Test | Checks |
 |---|---|
-| Trim search | Ten offsets of both signs, within a step of both ends of the range, at steps of 500, 600 and 800 uV: `trim_done` within 46 clocks, the kept code leaves at most half a step plus 2%, trimh is high at every search decision and low after, and the kept code stays applied. |
+| Trim search | Ten offsets of both signs, within a step of both ends of the range, at steps of 500, 600 and 800 uV: `trim_done` within 53 clocks, the kept code leaves at most half a step plus 2%, trimh is high at every search decision and low after, and the kept code stays applied. |
 | trim_ovr | With trim_in 23, 0 and 127: no search decision, `trim_done` within 12 clocks, the comparator applies trim_in (its offset is offset_uv - (trim_in - 64) step), and a new trim_in in mid-conversion is applied on the next falling edge. |
 | Ramp | A ramp from -530 to +530 LSB at half an LSB a conversion, a quarter LSB off the code edges: every code equals the ideal code and every code from 0 to 1023 appears. |
 | Over-range | Inputs of +0.601, +0.65, +1.0, -0.6, -0.65 and -1.0 V give 1023 or 0, three conversions each. |
