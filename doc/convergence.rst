@@ -148,6 +148,84 @@ trimmed offset stayed at 12.61 uV, and the comparator's kick, hysteresis,
 smallest input and decision time each moved by less than its allowance (its
 kick by 1.9 mV of 6.7). Those ff_hot runs were not repeated with trap.
 
+The comparator with its freeze
+------------------------------
+
+The comparator with the biased tail and the freeze, the lean trim bank and
+the controller that reads each search decision a clock late were rerun by
+``make converge CONVERGE_BENCHES="comparator trim"`` at tt, with the settings
+above. The trim bench is converged. The comparator bench is not converged on
+``freeze_margin_ns``, which moved by more than a tenth of its margin, though
+it stays well over its 0.2 ns row.
+``scripts/converge.tcl`` stopped on the comparator, because ``signoff sim``
+now prints the bench's figures on one line cut short as "min_input_uv=5.9841
+and 14 more", which the figure reader refuses. The comparator's figures
+below are read from the two runs' logs by hand, and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 14 14 12
+
+   * - Bench
+     - Figure
+     - Own settings
+     - Tighter run
+     - Allowed move
+     - Verdict
+   * - trim
+     - ``offset_trimmed_uv``
+     - 7.33
+     - 2.44
+     - 51.97
+     - converged
+   * - trim
+     - ``trim_cycles``
+     - 51.209
+     - 51.208
+     - 1.279
+     - converged
+   * - comparator
+     - ``cm_kick_mv``
+     - 72.52
+     - 74.43
+     - 2.75
+     - converged
+   * - comparator
+     - ``min_input_uv``
+     - 5.98
+     - 6.69
+     - 28.7
+     - converged
+   * - comparator
+     - ``hysteresis_uv``
+     - 2.11
+     - 4.22
+     - 11.5
+     - converged
+   * - comparator
+     - ``freeze_ns``
+     - 1.5197
+     - 1.5039
+     - 0.088
+     - converged
+   * - comparator
+     - ``freeze_margin_ns``
+     - 0.6414
+     - 0.5822
+     - 0.044
+     - not converged
+   * - comparator
+     - ``move_small_ns`` (no row, 5%)
+     - 0.8783
+     - 0.9217
+     - 0.044
+     - converged
+
+``move_small_ns`` moved by 0.043 ns, just inside its 5%, and
+``freeze_margin_ns`` inherits that move together with the 0.016 ns of
+``freeze_ns``.
+
 Choices of method and step
 --------------------------
 

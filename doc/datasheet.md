@@ -4,8 +4,8 @@ guelder-sar is a 10-bit, 8 MS/s differential SAR ADC for the column readout
 of an image sensor, on SKY130 at 1.8 V. It samples on the bottom plates of
 two binary MIM arrays through bootstrapped switches, converts with Vcm-based
 switching against 900, 600 and 300 mV from three on-chip reference buffers
-with MIM decaps, and trims its StrongARM comparator's offset at every
-power-up. The full scale is 1.2 Vpp differential (one LSB is 1.17 mV), and a
+with MIM decaps, and trims the offset of its comparator, a dynamic
+preamplifier followed by a StrongARM latch, at every power-up. The full scale is 1.2 Vpp differential (one LSB is 1.17 mV), and a
 conversion takes 16 clocks of 128 MHz.
 
 ```
@@ -36,8 +36,10 @@ Reset must be held for 2 us after the supply is up, so that the 300 pF
 decaps are charged. After `rst_n` rises the controller shorts both top
 plates to vcm for eight clocks, then searches the 7-bit trim code from code
 64, one bit for every five comparator decisions, with the half-step trimh
-applied so that the kept code is the rounded one. `trim_done` rises 44 to 45
-clocks after the release. With `trim_ovr` high the controller loads
+applied so that the kept code is the rounded one. Each bit takes six clocks,
+because the search reads each decision a clock after it is taken and skips
+the one taken at the old code. `trim_done` rises 51 to 52 clocks after the
+release. With `trim_ovr` high the controller loads
 `trim_in` instead and starts converting at once. Conversions then run
 continuously.
 
@@ -52,11 +54,62 @@ The comparator fires on the rising edge and the controller captures it and
 moves the DAC on the falling edge, so the comparator has half a clock to
 decide and the DAC and references have the other half to settle. The
 controller's DAC, sample and enable outputs are constrained to be valid
-within 1.5 ns of the falling edge at the slow library, and the comparator's
-decision to arrive within 2.0 ns of the rising edge. top_short and the trim
-lines act around the power-up search only and get 2.5 ns, which leaves the
-trim capacitors and the top-plate release 1.4 ns before the comparator
+within 1.5 ns of the falling edge at the slow library. top_short and the
+trim lines act around the power-up search only and get 2.5 ns, which leaves
+the trim capacitors and the top-plate release 1.4 ns before the comparator
 fires.
+
+### Comparator
+
+The comparator is a dynamic preamplifier followed by a StrongARM latch, an
+SR latch and an output inverter. The preamplifier is a 230 um pfet_01v8_lvt
+pair at the top plates' 0.6 V common mode, whose drains integrate up from
+vss, and the latch has nfet_01v8_lvt inputs on those drains. A plain
+StrongARM does not fit this common mode at 1.71 V: with PMOS inputs the
+pair's Vsg and both latch thresholds add up to more than the supply, and
+with NMOS inputs the pair sits at its threshold at ss_cold and takes 1.6 to
+2.5 ns to reach the latch. The tail is a mirror of the comparator's own bias
+cell, switched on by clk and en and cut one gate after the latch fires, so
+that the pair's channel charge returns to the floating top plates. The trim
+capacitors sit on the preamplifier's drains.
+
+The controller captures `comp` in 35 flops (the 34 DAC registers and one
+decision register), whose routed paths from the port differ. A decision
+that moved `comp` between two of those captures would be read two ways, for
+example as both throws of one capacitor. The SR latch therefore takes no set
+or reset after a freeze time, which a replica of the tail sets by charging
+an NMOS gate capacitor, so that it follows the preamplifier over the
+corners. A decision that comes later leaves `comp` at its previous level, so
+every flop reads the same stale bit and the code moves by at most one LSB
+for that residue. Inputs too small to decide before the freeze repeat the
+last decision, a dead band that the comparator bench reads as hysteresis.
+
+All times count from the clock point of the controller's SDC, the mean
+arrival of the clock at its registers. The comparator takes its clock from
+the same point, so the comparator bench counts from its own clk pin, at half
+the supply, to `comp` at half the supply.
+
+| Figure | Bound | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+@TIMING_ROWS@
+
+freeze_ns is the time the freeze gate shuts, plus the SR latch's delay to
+`comp` at its routed load (to a tenth of the supply from the new rail), plus
+k = 4 time constants of the SR latch for a set cut short at the gate. After
+k time constants a cut-short set is left within a tenth of the supply of
+its rail in all but about e^-4 (2%) of such cases, which take residues in a
+band of a few uV at the edge of the dead band. At ss_cold the capture comes
+another 0.45 ns (4.5 time constants) after the freeze time. The comparator
+bench also bisects the input onto the freeze boundary until the move times
+change by less than 5 ps, and fails if `comp` moves, or leaves its rail by
+more than a tenth of the supply, after freeze_ns.
+
+The routed controller takes 1.453 ns from the comp port to setup at the
+slow library (t_comp, ss_n40C_1v60 with the 5% derate, through a buf_8, a
+buf_12 and an a22o_1 into a dfrtp_2), so it accepts `comp` up to 2.454 ns
+after the clock point. Its SDC gives `comp` a max input delay of 2.4 ns,
+which the project row `comparator_freeze` holds freeze_ns to, and a min
+input delay of 0, below the earliest move of `comp`.
 
 ## Results
 
@@ -102,12 +155,6 @@ bench runs at trtol 7, where ngspice steps over the comparator's
 regeneration and misreads decisions, so the figure is the bench's and not
 the circuit's (the RTL controller's benches above hold the same analog
 core). It stands open in `signoff/pending`.
-
-The comparator's decision at ss_cold takes 3.2 ns, more than the half
-clock less the controller's 2.0 ns input budget would allow. The transistor
-benches run the comparator and the controller together and convert
-correctly at ss_cold, but the routed controller is timed against the 2.0 ns
-budget, and the gap stands in `signoff/pending`.
 
 ## Curves
 
