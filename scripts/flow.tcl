@@ -3,6 +3,8 @@
 # worst slacks, the routed loads of the analog lines and of comp for the ADC
 # benches, and the room that the routed comp paths leave the comparator.
 
+source [file join [file dirname [info script]] junctions.tcl]
+
 namespace eval flow {
     # corner, Liberty
     variable corners {slow sky130_fd_sc_hd__ss_n40C_1v60 fast sky130_fd_sc_hd__ff_n40C_1v95}
@@ -190,18 +192,6 @@ proc flow::comp_window {timing} {
     return [dict create limit $limit t_comp [expr {[dict get $timing period] / 2.0 - $limit}]]
 }
 
-# Junction areas for a device line of the kit's cells, which has none: a
-# diffusion 0.29 um long beside the gate, as scripts/gates2spice.tcl adds them.
-proc flow::with_junctions {line} {
-    if {![regexp -nocase {\sw=([0-9.e+-]+)u\s} "$line " -> width]} {
-        error "no width in device line '$line'"
-    }
-    set w [expr {$width * 1e-6}]
-    set area [format %.4g [expr {0.29 * $w}]]
-    set perimeter [format %.4g [expr {2 * ($w + 0.29)}]]
-    return "$line ad=$area as=$area pd=$perimeter ps=$perimeter"
-}
-
 # Pin order and lines of the kit's cells named in cells, from its SPICE file
 proc flow::kit_cells {path cells} {
     set found [dict create]
@@ -215,7 +205,7 @@ proc flow::kit_cells {path cells} {
             }
         } elseif {$cell ne ""} {
             if {[regexp -nocase {^X\S*\s.*sky130_fd_pr__[np]fet} $line]} {
-                set line [flow::with_junctions $line]
+                set line [junctions::add $line]
             }
             dict with found $cell {lappend lines $line}
             if {[regexp -nocase {^\.ends} $line]} {set cell ""}

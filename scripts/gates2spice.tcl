@@ -4,24 +4,12 @@
 # and an estimated wire load on every net.
 # Usage: tclsh scripts/gates2spice.tcl NETLIST.json CELLS.spice OUT.spice
 package require json
+source [file join [file dirname [info script]] junctions.tcl]
 
 lassign $argv json_file cells_file out_file
 if {$out_file eq ""} {
     puts stderr "usage: gates2spice.tcl NETLIST.json CELLS.spice OUT.spice"
     exit 2
-}
-
-# Junction areas for a device line of the kit's cells, which has none: a
-# diffusion 0.29 um long beside the gate, as in the project's own cells.
-proc with_junctions {line} {
-    if {![regexp -nocase {\sw=([0-9.e+-]+)u\s} "$line " -> width]} {
-        error "no width in device line '$line'"
-    }
-    # widths are written in microns of the 1e-6 scale, such as w=420000u
-    set w [expr {$width * 1e-6}]
-    set area [format %.4g [expr {0.29 * $w}]]
-    set perimeter [format %.4g [expr {2 * ($w + 0.29)}]]
-    return "$line ad=$area as=$area pd=$perimeter ps=$perimeter"
 }
 
 # subcircuit pin order and body of the kit's cells
@@ -35,7 +23,7 @@ while {[gets $fh line] >= 0} {
         dict set bodies $cell [list $line]
     } elseif {$cell ne ""} {
         if {[regexp -nocase {^X\S*\s.*sky130_fd_pr__[np]fet} $line]} {
-            set line [with_junctions $line]
+            set line [junctions::add $line]
         }
         dict lappend bodies $cell $line
         if {[regexp -nocase {^\.ends} $line]} {set cell ""}

@@ -4,7 +4,11 @@ guelder-sar is a 10-bit, 8 MS/s differential SAR ADC for the shared column
 readout of an image sensor, on SKY130 at 1.8 V. It samples on the bottom
 plates of two binary MIM arrays, converts with Vcm-based switching against
 900, 600 and 300 mV from three on-chip reference buffers, and trims its
-comparator's offset at every power-up before the first code. The full scale
+comparator's offset at every power-up before the first code. The comparator
+is a dynamic PMOS-input preamplifier followed by a StrongARM latch, since a
+plain StrongARM does not fit the 0.6 V input common mode at 1.71 V, and it
+freezes its output at a fixed time after each clock edge, so that every
+register of the controller reads the same decision. The full scale
 is 1.2 Vpp differential, so one LSB is 1.17 mV, and a conversion takes 16
 clocks of a 128 MHz clock. The reference buffers and their decaps are drawn
 (`layout/refbuf.tcl`); the rest of the analog circuit is schematic. The
