@@ -1,9 +1,7 @@
 `timescale 1ps/1fs
 
 // Dynamic preamplifier and StrongARM latch as a threshold with offset, trim
-// and input noise. The freeze is left out: an input too small to decide before
-// it repeats the last decision, a dead band no wider than the hysteresis that
-// the comparator bench reads, and well under the noise.
+// and input noise.
 // offset(code, trimh) = offset_64 - (code - 64) * step + trimh * half_step,
 // so trimh acts as the code minus one half.
 module comparator;

@@ -14,10 +14,7 @@ Rinp inp_drive inp 100 noisy=0
 Rinn inn_drive inn 100 noisy=0
 XCinp inp 0 sky130_fd_pr__cap_mim_m3_1 W=18.7 L=18.7 MF=1 m=1
 XCinn inn 0 sky130_fd_pr__cap_mim_m3_1 W=18.7 L=18.7 MF=1 m=1
-Xcomp vdd 0 vdd en inp inn pbias out nodep noden comparator
-Xbias vdd 0 nbias pbias pbias_vcm bias
-Cnodep_wire nodep 0 8f
-Cnoden_wire noden 0 8f
+Xcomp vdd 0 vdd en inp inn out nodep noden comparator
 Xtrim vdd 0 nodep noden trim_6 trim_5 trim_4 trim_3 trim_2 trim_1 trim_0 trimh comp_trim
 Cout out 0 10f
 * trim code 64
@@ -53,14 +50,17 @@ alter vbiasn dc = $v_mid
 op
 
 * The biased copy must stand for the integration: the latch undecided, so the
-* tail switch stays on. Abort if the operating point has a decided latch.
+* tail cut devices stay on. Abort if the operating point has a decided latch.
 let latch_low = v(xcomp.latp)
 if v(xcomp.latn) < latch_low
   let latch_low = v(xcomp.latn)
 end
-let cut_gate = v(xcomp.ton_b)
+let cut_gate = v(xcomp.set)
+if v(xcomp.reset) > cut_gate
+  let cut_gate = v(xcomp.reset)
+end
 let tail_dc = v(xcomp.tail)
-echo "biased copy: latch outputs at least $&latch_low V, tail switch gate at $&cut_gate V, tail at $&tail_dc V"
+echo "biased copy: latch outputs at least $&latch_low V, tail cut gates at most $&cut_gate V, tail at $&tail_dc V"
 if cut_gate > 0.2
   echo "biased copy: the latch has decided"
   quit 1
