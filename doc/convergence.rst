@@ -151,8 +151,11 @@ kick by 1.9 mV of 6.7). Those ff_hot runs were not repeated with trap.
 The comparator with its freeze
 ------------------------------
 
-The comparator with the biased tail and the freeze, the lean trim bank and
-the controller that reads each search decision a clock late were rerun by
+The comparator with the biased tail and the freeze was later taken back
+(failure note "Comparator with a freeze in the whole-ADC benches"), so the
+comparator rows below are a record of that design only. It, the lean trim
+bank and the controller that reads each search decision a clock late were
+rerun by
 ``make converge CONVERGE_BENCHES="comparator trim"`` at tt, with the settings
 above. The trim bench is converged. The comparator bench is not converged on
 ``freeze_margin_ns``, which moved by more than a tenth of its margin, though
@@ -160,8 +163,9 @@ it stays well over its 0.2 ns row.
 ``scripts/converge.tcl`` stopped on the comparator, because ``signoff sim``
 now prints the bench's figures on one line cut short as "min_input_uv=5.9841
 and 14 more", which the figure reader refuses. The comparator's figures
-below are read from the two runs' logs by hand, and the item stands in
-``signoff/pending``.
+below are read from the two runs' logs by hand. The trim bench of the
+present tree, with the earlier comparator and 0.28 um trim units, was not
+rerun this way.
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who saw only the
 specification and the plan, and again later by a reader of the plan alone.
 The built design was then read as at a design review (rows B), and the plan
 for the comparator that freezes its output was worked through at the corners
-before it was built (rows F and M). Each row below is a fault that they
+before it was built (rows F and M); that comparator was built and then taken
+back. Each row below is a fault that they
 showed with a failing case, the fix that the design took, and the bench or
 run that covers it. Rows B5 (device stress in the bootstrapped switch) and
 B7 (the model's capacitor mismatch) are not built yet and stand in
@@ -284,22 +285,23 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
        show it, since every transistor bench captured comp through d_cosim
        with no setup time.
      - Serious
-     - The comparator freezes comp at a fixed time after each rising edge,
-       every decision of 10 uV beyond the trip point comes before that time,
-       and the SDC's max input delay on comp (2.4 ns) is at least that
-       time. Only the DAC registers and one decision flop take comp, so the
-       routed path from the comp port to setup (t_comp) fell from about 1.78
-       to 1.45 ns at the slow library.
-     - Rows ``comparator_freeze`` and ``comparator_window`` at every corner,
-       and ``setup_slack`` and ``hold_slack`` of the ``flow`` bench with the
-       SDC's input delay. The crossed corners are not run yet
-       (``signoff/pending``).
+     - In part. Only the DAC registers and one decision flop take comp, so
+       the routed path from the comp port to setup (t_comp) fell from about
+       1.78 to 1.45 ns at the slow library and the SDC gives comp 2.4 ns. A
+       comparator that freezes comp at a fixed time after each rising edge
+       and decides 10 uV 0.6 ns before it was built and met its own rows,
+       but failed two whole-ADC rows and was taken back (failure note
+       "Comparator with a freeze in the whole-ADC benches"). The comparator
+       still takes 3.2 ns at ss_cold.
+     - ``setup_slack`` and ``hold_slack`` of the ``flow`` bench with comp at
+       2.4 ns. The comparator's side stands in ``signoff/pending``
+       (``comparator_speed``, ``comparator_freeze``).
    * - B2
      - ``cells/comparator.sch`` is a dynamic preamplifier followed by a
        latch, while the documents called it a StrongARM.
      - Serious
      - A plain StrongARM does not fit the 0.6 V common mode at 1.71 V (F1),
-       so the comparator stays a dynamic PMOS-input preamplifier followed by
+       so the comparator is a dynamic PMOS-input preamplifier followed by
        a StrongARM latch, and the README, the datasheet and the model call
        it so.
      - The documents. No bench can cover a name.
@@ -307,12 +309,12 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
      - Every leaf netlist held kit devices only, with no wire capacitance,
        though the comparator's drains set the trim step and the noise.
      - Serious
-     - comparator and comp_trim carry 2 fF on each internal net and 5 fF on
-       a net with more than eight device terminals, and ``sar_comp`` puts
-       8 fF on each drain, which runs across the trim bank. The other
-       leaves follow with the device-stress bench.
-     - Every comparator and trim row. The other leaves' loads stand in
-       ``signoff/pending`` (``leaf_wire_loads``).
+     - In part. comp_trim carries 2 fF on each internal net and 5 fF on a
+       net with more than eight device terminals. The comparator that
+       carried its loads (and 8 fF on each drain in ``sar_comp``) was taken
+       back with the freeze.
+     - Every trim row. The other leaves' loads stand in ``signoff/pending``
+       (``leaf_wire_loads``).
    * - B4
      - The clean-clone ``.ci/run`` took 93 to 108 minutes, with the three
        ``adc`` runs started 39 minutes in, and comp_trim was 340 of the trim
@@ -344,19 +346,20 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
        the latch.
      - Serious
      - The comparator stays a dynamic PMOS-input preamplifier followed by a
-       StrongARM latch, and its speed comes from the tail.
-     - ``move_small_ns`` and ``decision_ns`` of the ``comparator`` bench at
-       every corner.
+       StrongARM latch. Its speed must come from the tail. A biased tail
+       decided 0.3 mV in 1.1 ns at ss_cold, but it went with the freeze
+       comparator.
+     - ``decision_ns`` of the ``comparator`` bench at every corner.
    * - F2
      - A clocked tail whose current follows the corner spreads the trim step
        by 1.9 to 2.2 over the corners, against the 1.6 that 0.50 to 0.80 mV
        allows.
      - Serious
-     - Not met. The biased tail that makes the comparator fast follows
-       its bias leaf, whose current rises at ff_hot, and the step spreads by
-       1.88 (511 to 962 uV). The trimmed offset still holds its row with 20
-       samples at every corner. The attempts stand in ``signoff/pending``
-       (``trim_step``).
+     - None needed for the comparator in place, whose current-limited tail
+       gives 539 to 791 uV. The biased tail of the freeze comparator spread
+       the step by 1.85 over the corners, and three attempts did not bring
+       it under 1.6 without slowing the comparator (failure note "Trim step
+       spread against comparator speed").
      - ``step_uv`` of the ``trimdac`` bench at every corner, and the rows
        ``trim_range`` and ``offset_trimmed``.
    * - F3
@@ -365,19 +368,18 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
        mid-scale DC input would read near 0 or 1023 in an estimated 0.4 to
        1.2% of conversions at ss_cold.
      - Serious
-     - The freeze: the SR latch takes no set or reset from a fixed time
-       after each rising edge, so every flop reads the same bit, stale or
-       not, and the code moves by at most one LSB.
-     - ``freeze_ns`` of the ``comparator`` bench, whose bisection onto the
-       freeze boundary fails the run if comp moves or leaves its rail after
-       it, and the ``flow`` bench's setup slack against it.
+     - Not built in the design. A freeze of the SR latch, timed by a replica
+       of the tail, was built with its bench (``freeze_ns`` and a bisection
+       onto the freeze boundary that fails the run if comp moves after it)
+       and taken back with that comparator.
+     - ``signoff/pending`` (``comparator_freeze``).
    * - M1
      - A 10 uV input with no reference point is meaningless while up to
        117 uV of hysteresis is allowed.
      - Minor
      - 10 uV beyond the trip point measured in the same run after a decision
-       of the opposite sign.
-     - ``move_small_ns`` of the ``comparator`` bench.
+       of the opposite sign, in the freeze comparator's bench.
+     - None in the tree, since that bench went with the freeze comparator.
    * - M2
      - PMOS trim units whose gate sits on a drain precharged high barely
        switch (0.005 to 0.08 fF).
@@ -398,9 +400,9 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
        31.5 to 30.0 mV.
      - Minor
      - A net that joins two leaves gets its load in the level that joins
-       them. ``sar_comp`` puts 8 fF on each drain.
-     - ``range_mv`` of the ``trimdac`` bench at ss_cold (row
-       ``trim_range``).
+       them. Not built yet: the 8 fF on each drain went with the freeze
+       comparator.
+     - ``signoff/pending`` (``leaf_wire_loads``).
    * - M5
      - The DAC row gave C7 3 ns to settle at ss_cold, against the 2.4 ns that
        the controller timing leaves.

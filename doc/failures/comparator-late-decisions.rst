@@ -82,3 +82,7 @@ settles 9 mV above its operating point at ss_cold, about 9% less current.
 The comparator bench sees about half of that drift by edge 7, so a long
 conversion is a few percent slower than the bench shows, and the freeze
 gate follows it.
+
+This comparator met its own rows but failed two whole-ADC rows and was
+taken back, so the late decisions stand open (failure note "Comparator with
+a freeze in the whole-ADC benches").

@@ -74,3 +74,6 @@ samples at each of tt, ss_cold and ff_hot keep the trimmed offset at or
 below 463 uV (ff_hot), but half the ff_hot step plus its DNL is 561 uV,
 well beyond the 0.43 mV budget. The budget can be met again only once the comparator's step spread
 over the corners is back under 1.6 (0.80 over 0.50 mV).
+
+With the comparator taken back to its current-limited tail, the units are
+0.28 um again: 539 uV at ss_cold and 791 uV at ff_hot.

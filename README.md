@@ -6,9 +6,7 @@ plates of two binary MIM arrays, converts with Vcm-based switching against
 900, 600 and 300 mV from three on-chip reference buffers, and trims its
 comparator's offset at every power-up before the first code. The comparator
 is a dynamic PMOS-input preamplifier followed by a StrongARM latch, since a
-plain StrongARM does not fit the 0.6 V input common mode at 1.71 V, and it
-freezes its output at a fixed time after each clock edge, so that every
-register of the controller reads the same decision. The full scale
+plain StrongARM does not fit the 0.6 V input common mode at 1.71 V. The full scale
 is 1.2 Vpp differential, so one LSB is 1.17 mV, and a conversion takes 16
 clocks of a 128 MHz clock. The reference buffers and their decaps are drawn
 (`layout/refbuf.tcl`); the rest of the analog circuit is schematic. The
@@ -95,14 +93,17 @@ listed with their reasons in `signoff/pending`, which CI prints. The
 crossed corners (fast and hot at 1.71 V, slow and cold with R and C low,
 fast and hot with R and C high, sf and fs) are in `doc/crossed_corners.md`,
 made by `make crossed`: every block bench met every row there, the worst
-being ripple_worst at 536 uV (fast and hot with R and C high).
+being ripple_worst at 536 uV (fast and hot with R and C high). Those runs
+hold the earlier trim bank and controller, and the present ones have not
+been run at the crossed corners yet (listed in `signoff/pending`).
 
 ### Mismatch of the whole ADC
 
 `make function_mismatch` runs the `adc` bench at tt with four fixed-seed
 mismatch samples on the schematic (the DAC's 256 capacitor units and the
 trim DAC's units are separate instances, so their draws are independent) and
-the extracted reference core. Made outside CI, on the tree of commit d6cdc43:
+the extracted reference core. Made outside CI, on the tree of commit d6cdc43,
+which held the earlier trim bank and controller:
 
 | Run | code_error_lsb | fs_vpp | Codes at -0.59 and +0.59 V |
 |---|---|---|---|
@@ -118,11 +119,14 @@ cycles in each.
 ### Convergence
 
 `make converge` reruns `adc`, `ripple`, `trim` and `comparator` at tt with
-half their step cap and tighter tolerances; each figure moved by less than a
-tenth of its margin (`doc/convergence.rst`, which also records the choice of
-integration method and step for each bench). The gate-level bench is not
-converged at any setting that fits its time allowance, and stands open in
-`signoff/pending`.
+half their step cap and tighter tolerances (`doc/convergence.rst`, which also
+records the choice of integration method and step for each bench). With the
+earlier comparator every figure of the four moved by less than a tenth of its
+margin. A comparator with a freeze, since taken back, was rerun with the
+lean trim bank: the trim bench held, and that comparator's
+`freeze_margin_ns` moved by more than a tenth of its margin. The benches of
+the present tree were not rerun this way. The gate-level bench is not converged at any setting that fits its time
+allowance, and stands open in `signoff/pending`.
 
 ### Bench cost
 

@@ -64,52 +64,31 @@ fires.
 The comparator is a dynamic preamplifier followed by a StrongARM latch, an
 SR latch and an output inverter. The preamplifier is a 230 um pfet_01v8_lvt
 pair at the top plates' 0.6 V common mode, whose drains integrate up from
-vss, and the latch has nfet_01v8_lvt inputs on those drains. A plain
-StrongARM does not fit this common mode at 1.71 V: with PMOS inputs the
-pair's Vsg and both latch thresholds add up to more than the supply, and
-with NMOS inputs the pair sits at its threshold at ss_cold and takes 1.6 to
-2.5 ns to reach the latch. The tail is a mirror of the comparator's own bias
-cell, switched on by clk and en and cut one gate after the latch fires, so
-that the pair's channel charge returns to the floating top plates. The trim
-capacitors sit on the preamplifier's drains.
+vss through a current-limited tail, and the latch has nfet_01v8_lvt inputs
+on those drains. A plain StrongARM does not fit this common mode at 1.71 V:
+with PMOS inputs the pair's Vsg and both latch thresholds add up to more
+than the supply, and with NMOS inputs the pair sits at its threshold at
+ss_cold and takes 1.6 to 2.5 ns to reach the latch. The tail is held at vss
+in reset and cut once the latch has decided, which bounds the kick on the
+floating top plates. The trim capacitors sit on the preamplifier's drains.
 
 The controller captures `comp` in 35 flops (the 34 DAC registers and one
-decision register), whose routed paths from the port differ. A decision
-that moved `comp` between two of those captures would be read two ways, for
-example as both throws of one capacitor. The SR latch therefore takes no set
-or reset after a freeze time, which a replica of the tail sets by charging
-an NMOS gate capacitor, so that it follows the preamplifier over the
-corners. A decision that comes later leaves `comp` at its previous level, so
-every flop reads the same stale bit and the code moves by at most one LSB
-for that residue. Inputs too small to decide before the freeze repeat the
-last decision, a dead band that the comparator bench reads as hysteresis.
+decision register). Port delays count from the mean arrival of the clock at
+the controller's registers, and the comparator takes its clock from the same
+point. The routed controller takes 1.453 ns from the comp port to setup at
+the slow library (t_comp, ss_n40C_1v60 with the 5% derate, through a buf_8,
+a buf_12 and an a22o_1 into a dfrtp_2), so it accepts `comp` up to 2.454 ns
+after that point, and its SDC gives `comp` a max input delay of 2.4 ns and a
+min input delay of 0.
 
-All times count from the clock point of the controller's SDC, the mean
-arrival of the clock at its registers. The comparator takes its clock from
-the same point, so the comparator bench counts from its own clk pin, at half
-the supply, to `comp` at half the supply.
-
-| Figure | Bound | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-@TIMING_ROWS@
-
-freeze_ns is the time the freeze gate shuts, plus the SR latch's delay to
-`comp` at its routed load (to a tenth of the supply from the new rail), plus
-k = 4 time constants of the SR latch for a set cut short at the gate. After
-k time constants a cut-short set is left within a tenth of the supply of
-its rail in all but about e^-4 (2%) of such cases, which take residues in a
-band of a few uV at the edge of the dead band. At ss_cold the capture comes
-another 0.45 ns (4.5 time constants) after the freeze time. The comparator
-bench also bisects the input onto the freeze boundary until the move times
-change by less than 5 ps, and fails if `comp` moves, or leaves its rail by
-more than a tenth of the supply, after freeze_ns.
-
-The routed controller takes 1.453 ns from the comp port to setup at the
-slow library (t_comp, ss_n40C_1v60 with the 5% derate, through a buf_8, a
-buf_12 and an a22o_1 into a dfrtp_2), so it accepts `comp` up to 2.454 ns
-after the clock point. Its SDC gives `comp` a max input delay of 2.4 ns,
-which the project row `comparator_freeze` holds freeze_ns to, and a min
-input delay of 0, below the earliest move of `comp`.
+The comparator does not yet meet that budget. It decides 0.3 mV in about
+2.1 ns at tt, 3.2 ns at ss_cold and 1.5 ns at ff_hot (table below), and it
+has no freeze, so a decision that changes sign late could be read stale by
+some of the 35 flops and not by others. The transistor benches capture
+`comp` through d_cosim once for every register and with no setup time, so
+they cannot show it. A comparator with a biased tail and a freeze of its SR
+latch met the budget in its own bench and was taken back after two
+whole-ADC rows failed; the item stands in `signoff/pending`.
 
 ## Results
 
