@@ -51,3 +51,10 @@ and it has no freeze. Before the freeze comparator returns, the ripple
 bench's third run must shift every line but the DAC's with the clock, and
 the agreement miss must be explained, for example by a sampler deck that
 holds the comparator's input on the top plates.
+
+With the comparator taken back, the clean-clone CI run of commit a8d8c2f read
+``agreement.code_diff_lsb`` 2, 1 and 1 at tt, ss_cold and ff_hot (1 at every
+corner at the last landing), with the same compression by one or two codes
+at tt. Part of the miss therefore belongs to what else changed since the
+last landing (the controller, the trim bank or the routed comp load), not to
+the freeze comparator alone.

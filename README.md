@@ -28,59 +28,71 @@ the long records such as the SNDR. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The figures below were made by `make test` on a clean clone of commit
-c8a6585 (its later commits change the docs, the curve script, the pending
-list and the curves, and make the agreement deck print its sine for the
-script to read, which gave the same codes at tt when rerun), which ran `signoff run` on `signoff/sar.toml`
-and `signoff/refbuf.toml` side by side. The reference ripple, settling and
-stability rows run on the extracted reference core (capacitance only) with
-the schematic DAC and comparator. The SNDR rows come from the real-number
-model, whose parameters the model bench measures at each corner and sample
-on the same netlists, the extracted core included. Every other figure comes
-from the schematic: the leaf cells netlisted from their xschem schematics,
-with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C),
-ss_cold (1.71 V, -20 C, R and C high) and ff_hot (1.89 V, 85 C, R and C low).
-Offsets are the worst of 20 fixed-seed mismatch samples at each corner.
+The figures below were made by `make test` (through `.ci/run`, with an
+empty HOME) on a clean clone of commit a8d8c2f, which ran `signoff run` on
+`signoff/sar.toml` and `signoff/refbuf.toml` side by side. The later
+commits change only the documents and the pending list. The reference
+ripple, settling and stability rows run on the extracted reference core
+(capacitance only) with the schematic DAC and comparator. The whole-ADC
+benches (`adc`, `adc_gates`, `agreement`) also hold the extracted reference
+core, with every other block on its schematic. The SNDR rows come from the
+real-number model, whose parameters the model bench measures at each corner
+and sample on the same netlists, the extracted core included. Every other
+figure comes from the schematic: the leaf cells netlisted from their xschem
+schematics, with junction areas (the estimated wire loads are in comp_trim
+alone so far). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, R
+and C high) and ff_hot (1.89 V, 85 C, R and C low). Offsets are the worst of
+20 fixed-seed mismatch samples at each corner.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
-| sndr, sndr_stretch | model.sndr_db, 3.979 MHz at -1 dBFS, worst of 4 samples | at least 56 dB (58 stretch) | 59.80 | 59.59 | 59.21 | model |
-| model_agreement | agreement.code_diff_lsb, 8 samples of a sine | at most 2 LSB | 1 | 1 | 1 | model and schematic |
-| function_tt, function | adc.code_error_lsb, after a best-fit gain and offset | at most 2 LSB | 0.57 | 1.46 | 1.07 | schematic |
-| | adc.fs_vpp, full scale from the fit | | 1.185 V | 1.178 V | 1.192 V | schematic |
-| function_gates (project) | adc_gates.code_error_lsb, synthesised controller on transistors | at most 2 LSB | 8.32 (not converged, open) | | | schematic |
-| power | adc_gates.power_mw | at most 3 mW | 2.28 | | | schematic |
-| ref_ripple | ripple.ripple_uv, mid-scale pair | at most 586 uV | 157 | 131 | 202 | extracted core |
-| ripple_worst (project) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 374 | 309 | 471 | extracted core |
-| dac_settling (project) | ripple.top_error_lsb, against DAC edges 2 ns earlier | at most 0.1 LSB | 0.005 | 0.002 | 0.009 | extracted core |
-| offset_trimmed | trim.offset_trimmed_uv | at most 586 uV | 267 | 242 | 327 | schematic |
-| offset_untrimmed | trim.offset_untrimmed_mv (reported) | | 4.8 | 4.2 | 6.0 | schematic |
-| trim_time | trim.trim_cycles | at most 64 | 44.2 | 44.2 | 44.2 | schematic |
-| trim_range | trimdac.range_mv | at least 30 mV | 40.0 | 32.7 | 47.7 | schematic |
-| | trimdac.step_uv, dnl_uv, half_fraction | | 635, 36, 0.49 | 519, 29, 0.49 | 757, 37, 0.49 | schematic |
-| comparator_noise | noise.noise_uv, estimated from .noise | at most 350 uV | 86 | 62 | 123 | schematic |
-| comparator_min_input (project) | comparator.min_input_uv, right decision after either sign | at most 293 uV | 7.0 | 7.3 | 30.3 | schematic |
-| comparator_hysteresis (project) | comparator.hysteresis_uv | at most 117 uV | 1.6 | 1.6 | 3.0 | schematic |
-| comparator_kick (project) | comparator.cm_kick_mv, common mode on the floating top plates | at most 100 mV | 18.3 | 12.6 | 32.6 | schematic |
-| | comparator.decision_ns, 0.3 mV input (plan: 1.5 ns) | | 2.06 | 3.20 | 1.46 | schematic |
+| sndr, sndr_stretch | model.sndr_db, 3.979 MHz at -1 dBFS, worst of 4 samples | at least 56 dB (58 stretch) | 59.89 | 59.64 | 59.15 | model |
+| model_agreement | agreement.code_diff_lsb, 8 samples of a sine | at most 2 LSB | 2 | 1 | 1 | model against schematic with the extracted core |
+| function_tt, function | adc.code_error_lsb, after a best-fit gain and offset | at most 2 LSB | 0.61 | 1.68 | 0.92 | schematic with the extracted core |
+| | adc.fs_vpp, full scale from the fit | | 1.185 V | 1.177 V | 1.192 V | schematic with the extracted core |
+| function_gates (project) | adc_gates.code_error_lsb, synthesised controller on transistors | at most 2 LSB | 4.44 (not converged, open) | | | schematic with the extracted core |
+| power | adc_gates.power_mw | at most 3 mW | 2.30 | | | schematic with the extracted core |
+| ref_ripple | ripple.ripple_uv, mid-scale pair | at most 586 uV | 158 | 132 | 201 | extracted core |
+| ripple_worst (project) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 375 | 309 | 476 | extracted core |
+| dac_settling (project) | ripple.top_error_lsb, against DAC edges 2 ns earlier | at most 0.1 LSB | 0.006 | 0.002 | 0.009 | extracted core |
+| offset_trimmed | trim.offset_trimmed_uv | at most 586 uV | 294 | 243 | 323 | schematic |
+| offset_trimmed_quick (project) | trim.offset_trimmed_uv, 4 samples | at most 527 uV | 141 | | | schematic |
+| offset_untrimmed | trim.offset_untrimmed_mv (reported) | | 4.9 | 4.2 | 6.2 | schematic |
+| trim_time | trim.trim_cycles | at most 64 | 51.2 | 51.2 | 51.2 | schematic |
+| trim_range | trimdac.range_mv | at least 30 mV | 41.7 | 33.9 | 49.8 | schematic |
+| | trimdac.step_uv, dnl_uv, half_fraction | | 662, 35, 0.49 | 539, 34, 0.49 | 791, 46, 0.49 | schematic |
+| comparator_noise | noise.noise_uv, estimated from .noise | at most 350 uV | 86 | 62 | 122 | schematic |
+| comparator_min_input (project) | comparator.min_input_uv, right decision after either sign | at most 293 uV | 7.0 | 5.7 | 34.7 | schematic |
+| comparator_hysteresis (project) | comparator.hysteresis_uv | at most 117 uV | 1.6 | 0.0 | 7.4 | schematic |
+| comparator_kick (project) | comparator.cm_kick_mv, common mode on the floating top plates | at most 100 mV | 18.2 | 12.5 | 32.1 | schematic |
+| | comparator.decision_ns, 0.3 mV input (controller input delay 2.4 ns) | | 2.02 | 3.17 | 1.42 | schematic |
 | stability_900, _600, _300 | stability.pm_*_deg | at least 60 deg | 90.9, 90.8, 91.8 | 91.0, 91.0, 91.7 | 90.8, 90.6, 92.0 | extracted core |
 | logic_bench, logic_reset | logic.failures, unknown_outputs | 0, 0 | 0, 0 | | | RTL with the model |
-| flow_violations, setup_slack, hold_slack | flow.violations, setup_slack_ns, hold_slack_ns, worst of the slow and fast libraries | 0, at least 0, at least 0 | 0, +0.027 ns, +0.117 ns | | | routed controller |
+| flow_violations, setup_slack, hold_slack | flow.violations, setup_slack_ns, hold_slack_ns, worst of the slow and fast libraries | 0, at least 0, at least 0 | 0, +0.017 ns, +0.149 ns | | | routed controller |
 
-The ss_cold code error (1.46 LSB) holds its row with little margin. Its end
-codes are 0 and 1023: the full scale there is 1.178 Vpp, just under the
-staircase's 1.18 V span, because the buffers' offsets narrow vrefp - vrefn
-(the stability bench reads vrefp 2.8 mV low and vrefn 8.1 mV high at
-ss_cold). The bench's codes move by one here and there with small changes
-of the deck: the previous run, with the routed loads of the controller's
-first layout, read 0.71, 1.68 and 0.81 LSB.
+The ss_cold code error (1.68 LSB) holds its row with little margin. Its end
+codes clip at 0 and 1023: the full scale there is 1.177 Vpp, just under the
+staircase's 1.18 V span, because the buffers' offsets narrow vrefp - vrefn.
+The bench's codes move by one here and there with small changes of the deck
+(the last landing read 1.46 LSB there).
+
+The comparator decides 0.3 mV in 3.17 ns at ss_cold, later than the 2.4 ns
+that the routed controller allows `comp` (its routed path from the port to
+setup, t_comp, is 1.453 ns at the slow library), and it has no freeze, so a
+late decision could be read two ways by the 35 flops on `comp`. The
+transistor benches capture `comp` once for every register through d_cosim,
+with no setup time, so no figure above shows it. A comparator with a biased
+tail and a freeze of its SR latch met the timing in its own bench (freeze
+time 1.52, 2.00 and 1.26 ns at tt, ss_cold and ff_hot) and was taken back
+after it failed `dac_settling` and `model_agreement` in the whole-ADC
+benches (failure note "Comparator with a freeze in the whole-ADC benches").
+The gap stands in `signoff/pending`.
 
 All four planted faults are caught in the same run: the decap's two MIM
 layers in series fails LVS in `signoff/refbuf.toml`; trimh on the wrong
-integration node fails `offset_trimmed_quick` (767 uV against 527); C6
-drawn as 32 units takes the model's SNDR to 15.6 dB (`sndr_quick`, at least
-56); and a trim search that keeps the trial bit on the wrong decision fails
-2112 checks of the controller bench.
+integration node fails `offset_trimmed_quick`; C6 drawn as 32 units takes
+the model's SNDR below 56 dB (`sndr_quick`); and a trim search that keeps
+the trial bit on the wrong decision fails the controller bench.
 
 The drawn core on its own (`signoff/refbuf.toml`) passes DRC (the kit's
 KLayout deck and Magic's rules), LVS (452 devices and 8 ports), extraction
@@ -130,31 +142,29 @@ allowance, and stands open in `signoff/pending`.
 
 ### Bench cost
 
-Wall minutes a run, from the file times of the same CI run. Its first hour
-shared the 8 cores with one run made outside CI (`make` on a second fresh
-clone, which builds the views and runs the typical `adc` bench), and the
-load stayed near 9 throughout.
+Wall minutes a run, from the file times of the same CI run, with the 8 cores
+loaded near 8 throughout and nothing else running.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| adc | 3 | 57 to 62 |
-| adc_gates | 1 | 53 |
-| ripple (extracted core) | 3 | 28 to 31 |
-| agreement | 3 | 26 to 29 |
-| trimdac | 3 | 9 to 10 |
+| adc | 3 | 50 to 56 |
+| adc_gates | 1 | 51 |
+| ripple (extracted core) | 3 | 25 to 27 |
+| agreement | 3 | 23 to 25 |
 | flow | 1 | 7 |
-| comparator | 3 | 3 to 4 |
-| trim | 63 | 2.5 on average, at most 3.0 |
-| model | 12 | 2 |
-| noise, stability, logic | 3, 3, 1 | under 1 |
-| faults (three, one after another) | 3 | 6 in all |
+| trimdac | 3 | 2.4 to 2.6 |
+| comparator | 3 | 1.0 to 1.1 |
+| trim | 63 | 0.80 on average, at most 1.09 |
+| model | 13 | 0.8 to 1.1 |
+| noise, stability, logic | 3, 3, 1 | under 0.5 |
+| faults (three) | 3 | 2.2 in all |
 | `signoff/refbuf.toml`, whole run | 1 | about 3 |
 
-The whole `.ci/run` took 108 minutes (6,450 s) of wall time, over the
-30-minute aim and the 45-minute bound. signoff starts the runs in the order
-of the rows (the locked rows first), so the three `adc` runs, the longest,
-started 39 minutes in, after the ripple, trim, model and agreement runs. The
-costs stand in `signoff/pending`.
+The whole `.ci/run` took 62 minutes (3,702 s) of wall time, against 108
+minutes at the last landing, because the longest runs now start first and
+the trim bank is a quarter of its former size. That is still over the
+30-minute aim and the 45-minute bound, and the costs stand in
+`signoff/pending`.
 
 ## Getting started
 
@@ -170,10 +180,11 @@ make        # netlists, controller views, the drawn reference core, and one typi
 make test   # everything from source, the measurement tests, signoff on both configurations side by side, the pending list
 ```
 
-Both were run on fresh clones of commit c8a6585 with an empty HOME: `make`
-took 60 minutes, most of it the typical whole-ADC run (codes 1 to 1022,
-0.57 LSB of code error), and `make test` (through `.ci/run`) gave the
-results above.
+`make test` (through `.ci/run`) was run on a fresh clone of commit a8d8c2f
+with an empty HOME and gave the results above. `make` was last run on its
+own on a fresh clone of commit c8a6585, where it took 60 minutes, most of it
+the typical whole-ADC run; its `adc` run is the one that `make test` also
+makes.
 
 `signoff` is a tool that the project needs, not part of it. Its last line is
 its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means

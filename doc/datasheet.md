@@ -93,43 +93,44 @@ whole-ADC rows failed; the item stands in `signoff/pending`.
 ## Results
 
 The transistor figures come from the schematic (leaf cells netlisted from
-their xschem schematics with junction areas and estimated wire loads) or, for
-the reference rows, from the extracted reference core with the schematic DAC.
-The model figures come from the real-number model, whose parameters the
-model bench measures on the same netlists at each corner and sample. The
-corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, R and C high) and ff_hot
-(1.89 V, 85 C, R and C low).
+their xschem schematics with junction areas; of the estimated wire loads only
+the trim bank's are in so far), with the extracted reference core wherever a
+bench holds the reference buffers (the reference rows and the whole-ADC
+benches `adc`, `adc_gates` and `agreement`). The model figures come from the
+real-number model, whose parameters the model bench measures on the same
+netlists at each corner and sample. The corners are tt (1.8 V, 27 C),
+ss_cold (1.71 V, -20 C, R and C high) and ff_hot (1.89 V, 85 C, R and C low).
 
-All figures below come from `make test` on a clean clone of commit c8a6585
+All figures below come from `make test` on a clean clone of commit a8d8c2f
 (`.ci/run`, which runs `signoff run` on both configurations). Offsets are
-the worst of 20 fixed-seed
-mismatch samples at each corner, and SNDR the worst of four.
+the worst of 20 fixed-seed mismatch samples at each corner, and SNDR the
+worst of four.
 
 | Figure | Limit | tt | ss_cold | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|
-| SNDR, 3.979 MHz at -1 dBFS, worst of 4 samples | at least 56 dB | 59.80 | 59.59 | 59.21 | model | `model` |
-| SFDR, same runs, worst | | 72.4 | 67.4 | 77.0 | model | `model` |
-| Model codes against transistor codes, 8 samples of a sine | at most 2 LSB | 1 | 1 | 1 | model and schematic | `agreement` |
-| Code error after best-fit gain and offset, 16 steps | at most 2 LSB | 0.57 | 1.46 | 1.07 | schematic | `adc` |
-| Full scale from the fit | | 1.185 V | 1.178 V | 1.192 V | schematic | `adc` |
-| Power at 8 MS/s | at most 3 mW | 2.28 | | | schematic | `adc_gates` |
-| Reference ripple, mid-scale pair | at most 586 uV | 157 | 131 | 202 | extracted core | `ripple` |
-| Reference ripple, code 160 after code 0 | at most 586 uV | 374 | 309 | 471 | extracted core | `ripple` |
-| DAC top-plate error at the decision instants | at most 0.1 LSB | 0.005 | 0.002 | 0.009 | extracted core | `ripple` |
-| Trimmed comparator offset | at most 586 uV | 267 | 242 | 327 | schematic | `trim` |
-| Untrimmed comparator offset (reported) | | 4.8 mV | 4.2 mV | 6.0 mV | schematic | `trim` |
-| Trim search, clocks from reset release | at most 64 | 44.2 | 44.2 | 44.2 | schematic | `trim` |
-| Trim range | at least 30 mV | 40.0 | 32.7 | 47.7 | schematic | `trimdac` |
-| Trim step and its DNL | | 635, 36 uV | 519, 29 uV | 757, 37 uV | schematic | `trimdac` |
-| Comparator noise, estimated from .noise | at most 350 uV | 86 | 62 | 123 | schematic | `noise` |
-| Comparator decision time at 0.3 mV | | 2.06 ns | 3.20 ns | 1.46 ns | schematic | `comparator` |
-| Comparator common-mode kick on the top plates | at most 100 mV | 18.3 | 12.6 | 32.6 | schematic | `comparator` |
+| SNDR, 3.979 MHz at -1 dBFS, worst of 4 samples | at least 56 dB | 59.89 | 59.64 | 59.15 | model | `model` |
+| SFDR, same runs, worst | | 74.5 | 67.5 | 75.1 | model | `model` |
+| Model codes against transistor codes, 8 samples of a sine | at most 2 LSB | 2 | 1 | 1 | model against schematic with the extracted core | `agreement` |
+| Code error after best-fit gain and offset, 16 steps | at most 2 LSB | 0.61 | 1.68 | 0.92 | schematic with the extracted core | `adc` |
+| Full scale from the fit | | 1.185 V | 1.177 V | 1.192 V | schematic with the extracted core | `adc` |
+| Power at 8 MS/s | at most 3 mW | 2.30 | | | schematic with the extracted core | `adc_gates` |
+| Reference ripple, mid-scale pair | at most 586 uV | 158 | 132 | 201 | extracted core | `ripple` |
+| Reference ripple, code 160 after code 0 | at most 586 uV | 375 | 309 | 476 | extracted core | `ripple` |
+| DAC top-plate error at the decision instants | at most 0.1 LSB | 0.006 | 0.002 | 0.009 | extracted core | `ripple` |
+| Trimmed comparator offset | at most 586 uV | 294 | 243 | 323 | schematic | `trim` |
+| Untrimmed comparator offset (reported) | | 4.9 mV | 4.2 mV | 6.2 mV | schematic | `trim` |
+| Trim search, clocks from reset release | at most 64 | 51.2 | 51.2 | 51.2 | schematic | `trim` |
+| Trim range | at least 30 mV | 41.7 | 33.9 | 49.8 | schematic | `trimdac` |
+| Trim step and its DNL | | 662, 35 uV | 539, 34 uV | 791, 46 uV | schematic | `trimdac` |
+| Comparator noise, estimated from .noise | at most 350 uV | 86 | 62 | 122 | schematic | `noise` |
+| Comparator decision time at 0.3 mV | | 2.02 ns | 3.17 ns | 1.42 ns | schematic | `comparator` |
+| Comparator common-mode kick on the top plates | at most 100 mV | 18.2 | 12.5 | 32.1 | schematic | `comparator` |
 | Buffer phase margins (900, 600, 300 mV) | at least 60 deg | 90.9, 90.8, 91.8 | 91.0, 91.0, 91.7 | 90.8, 90.6, 92.0 | extracted core | `stability` |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL with the model | `logic` |
-| Routed controller: violations, worst setup and hold slack of the slow and fast libraries | 0, at least 0, at least 0 | 0, +0.027 ns, +0.117 ns | | | routed controller | `flow` |
+| Routed controller: violations, worst setup and hold slack of the slow and fast libraries | 0, at least 0, at least 0 | 0, +0.017 ns, +0.149 ns | | | routed controller | `flow` |
 
 The whole ADC with the synthesised controller on the kit's transistor
-cells (`adc_gates`) reads 8.3 LSB of code error at tt in this run. That
+cells (`adc_gates`) reads 4.4 LSB of code error at tt in this run. That
 bench runs at trtol 7, where ngspice steps over the comparator's
 regeneration and misreads decisions, so the figure is the bench's and not
 the circuit's (the RTL controller's benches above hold the same analog
@@ -137,9 +138,14 @@ core). It stands open in `signoff/pending`.
 
 ## Curves
 
-The curves are drawn by `make plots` from the run folders of the same
-clean-clone run. The model's output spectrum at its worst run, 4096
-conversions of a 3.979 MHz tone at -1 dBFS:
+The curves are drawn by `make plots` from the run folders of the
+clean-clone CI run of commit c8a6585, which held the earlier trim bank and
+controller (gnuplot was not on the machine of the later run, so they were not
+redrawn). The spectrum and ripple figures of that run lie within a few
+percent of the table above, and its trim search still takes five clocks a
+bit. The
+model's output spectrum at its worst run, 4096 conversions of a 3.979 MHz
+tone at -1 dBFS:
 
 ![spectrum](curves/spectrum.png)
 
