@@ -194,29 +194,13 @@ proc flow::comp_window {timing} {
 
 # Pin order and lines of the kit's cells named in cells, from its SPICE file
 proc flow::kit_cells {path cells} {
-    set found [dict create]
-    set cell ""
-    foreach line [split [flow::read_text $path] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
-            set cell [expr {$name in $cells ? $name : ""}]
-            if {$cell ne ""} {
-                dict set found $cell pins [regexp -all -inline {\S+} $rest]
-                dict set found $cell lines [list $line]
-            }
-        } elseif {$cell ne ""} {
-            if {[regexp -nocase {^X\S*\s.*sky130_fd_pr__[np]fet} $line]} {
-                set line [junctions::add $line]
-            }
-            dict with found $cell {lappend lines $line}
-            if {[regexp -nocase {^\.ends} $line]} {set cell ""}
-        }
-    }
+    set found [junctions::cells $path]
     foreach cell $cells {
         if {![dict exists $found $cell]} {
             error "cell $cell has no subcircuit in $path"
         }
     }
-    return $found
+    return [dict filter $found script {cell body} {expr {$cell in $cells}}]
 }
 
 # The routed comp net as the subcircuit routed_comp (comp vss dvdd): each cell

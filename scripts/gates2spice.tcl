@@ -13,23 +13,7 @@ if {$out_file eq ""} {
 }
 
 # subcircuit pin order and body of the kit's cells
-set pins [dict create]
-set bodies [dict create]
-set fh [open $cells_file]
-set cell ""
-while {[gets $fh line] >= 0} {
-    if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell rest]} {
-        dict set pins $cell [regexp -all -inline {\S+} $rest]
-        dict set bodies $cell [list $line]
-    } elseif {$cell ne ""} {
-        if {[regexp -nocase {^X\S*\s.*sky130_fd_pr__[np]fet} $line]} {
-            set line [junctions::add $line]
-        }
-        dict lappend bodies $cell $line
-        if {[regexp -nocase {^\.ends} $line]} {set cell ""}
-    }
-}
-close $fh
+set kit [junctions::cells $cells_file]
 
 set fh [open $json_file]
 set netlist [json::json2dict [read $fh]]
@@ -74,12 +58,12 @@ set used [dict create]
 set pins_on [dict create]
 dict for {instance info} [dict get $module cells] {
     set type [dict get $info type]
-    if {![dict exists $pins $type]} {
+    if {![dict exists $kit $type]} {
         error "cell $type has no subcircuit in $cells_file"
     }
     set connections [dict get $info connections]
     set nets {}
-    foreach pin [dict get $pins $type] {
+    foreach pin [dict get $kit $type pins] {
         if {[dict exists $supplies $pin]} {
             lappend nets [dict get $supplies $pin]
         } elseif {[dict exists $connections $pin]} {
@@ -108,7 +92,7 @@ puts $out ".ends sar_ctrl_gates"
 
 puts $out "\n* the kit's cells, with junction areas added"
 foreach type [lsort [dict keys $used]] {
-    puts $out [join [dict get $bodies $type] \n]
+    puts $out [join [dict get $kit $type lines] \n]
 }
 close $out
 puts "gates2spice: $count cells"
