@@ -59,7 +59,7 @@ rtrimh vss trimh 500
 xcmp vdd vss clk comp_en topp topn trim_6 trim_5 trim_4 trim_3 trim_2 trim_1 trim_0 trimh comp sar_comp
 
 * load: the routed comp net of the controller, its cell inputs on transistors
-.include benches/routed_comp.spice
+.include $ROOT/benches/routed_comp.spice
 xroute comp vss dvdd routed_comp
 
 .options method=gear klu

@@ -51,7 +51,7 @@ xresetn vdd vss top_short topn vcm top_reset
 xcmp vdd vss clk comp_en topn topp trim_6 trim_5 trim_4 trim_3 trim_2 trim_1 trim_0 trimh comp sar_comp
 
 * controller input on comp, as routed
-.include benches/routed_comp.spice
+.include $ROOT/benches/routed_comp.spice
 xroute comp vss vdd routed_comp
 
 * controller: Icarus through d_cosim, 50 ps bridge edges

@@ -36,7 +36,7 @@ Rth th_drive trimh 50
 
 Xdut vdd 0 clk en inp inn trim_6 trim_5 trim_4 trim_3 trim_2 trim_1 trim_0 trimh out sar_comp
 * controller input on comp, as routed
-.include benches/routed_comp.spice
+.include $ROOT/benches/routed_comp.spice
 Xroute out 0 vdd routed_comp
 
 .control
