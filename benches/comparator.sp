@@ -1,4 +1,4 @@
-guelder-sar comparator: top-plate kick, the input needed after a decision of each sign, decision time
+guelder-sar comparator: top-plate kick, the input needed after a decision of each sign, decision and move times
 
 .param tper=7.8125n
 .param step_cap=40p rel_tol=1e-3 tr_tol=7
@@ -93,9 +93,6 @@ let low_low = -4e-3
 let high_low = 4e-3
 let kick = 0
 let gain = 0
-let decision_fall_ns = 0
-let decision_rise_ns = 0
-let decision_ns = 0
 let step = 0
 while step < 12
   let trial_high = (low_high + high_high)/2
@@ -158,33 +155,57 @@ while step < 12
   let step = step + 1
 end
 
+let trip_high = gain*(low_high + high_high)/2
+let trip_low = gain*(low_low + high_low)/2
+
 * Decision time for 0.3 mV on the top plates against the last decision: low
 * after the high one at edge 4, high after the low one at edge 7, so comp
-* moves both times. Timed from the clock's midpoint at the pin.
-let trial = 0.3e-3/gain
-let p2 = 0.6 - trial/2
-let p4 = 0.6 + trial/2
-let n2 = 0.6 + trial/2
-let n4 = 0.6 - trial/2
-alter @vbotp[pwl] = [ 0 0.6 $&move_high 0.6 $&d1 $&p1 $&move_trial_high $&p1 $&d2 $&p2 $&move_back $&p2 $&d3 0.6 $&move_low 0.6 $&d4 $&p3 $&move_trial_low $&p3 $&d5 $&p4 ]
-alter @vbotn[pwl] = [ 0 0.6 $&move_high 0.6 $&d1 $&n1 $&move_trial_high $&n1 $&d2 $&n2 $&move_back $&n2 $&d3 0.6 $&move_low 0.6 $&d4 $&n3 $&move_trial_low $&n3 $&d5 $&n4 ]
-run
+* moves both times. move_small_ns: the same for 10 uV beyond each trip point,
+* the latest that comp moves for any input the ADC must resolve. Both are
+* timed from the clock's midpoint at the pin, the clock point of the SDC.
 let t_from_fall = edge[4] - 0.3e-9
 let t_from_rise = edge[7] - 0.3e-9
-meas tran clock_fall when v(clk)=$&half rise=1 from=$&t_from_fall
-meas tran comp_fall when v(comp)=$&half fall=1 from=$&t_from_fall
-meas tran clock_rise when v(clk)=$&half rise=1 from=$&t_from_rise
-meas tran comp_rise when v(comp)=$&half rise=1 from=$&t_from_rise
-let decision_fall_ns = 1e9*(comp_fall - clock_fall)
-let decision_rise_ns = 1e9*(comp_rise - clock_rise)
+let decision_fall_ns = 0
+let decision_rise_ns = 0
+let move_small_fall_ns = 0
+let move_small_rise_ns = 0
+foreach case 0 1
+  if $case = 0
+    let top_high = -0.3e-3
+    let top_low = 0.3e-3
+  else
+    let top_high = trip_high - 10e-6
+    let top_low = trip_low + 10e-6
+  end
+  let p2 = 0.6 + top_high/gain/2
+  let p4 = 0.6 + top_low/gain/2
+  let n2 = 0.6 - top_high/gain/2
+  let n4 = 0.6 - top_low/gain/2
+  alter @vbotp[pwl] = [ 0 0.6 $&move_high 0.6 $&d1 $&p1 $&move_trial_high $&p1 $&d2 $&p2 $&move_back $&p2 $&d3 0.6 $&move_low 0.6 $&d4 $&p3 $&move_trial_low $&p3 $&d5 $&p4 ]
+  alter @vbotn[pwl] = [ 0 0.6 $&move_high 0.6 $&d1 $&n1 $&move_trial_high $&n1 $&d2 $&n2 $&move_back $&n2 $&d3 0.6 $&move_low 0.6 $&d4 $&n3 $&move_trial_low $&n3 $&d5 $&n4 ]
+  run
+  meas tran clock_fall when v(clk)=$&half rise=1 from=$&t_from_fall
+  meas tran comp_fall when v(comp)=$&half fall=1 from=$&t_from_fall
+  meas tran clock_rise when v(clk)=$&half rise=1 from=$&t_from_rise
+  meas tran comp_rise when v(comp)=$&half rise=1 from=$&t_from_rise
+  if $case = 0
+    let decision_fall_ns = 1e9*(comp_fall - clock_fall)
+    let decision_rise_ns = 1e9*(comp_rise - clock_rise)
+  else
+    let move_small_fall_ns = 1e9*(comp_fall - clock_fall)
+    let move_small_rise_ns = 1e9*(comp_rise - clock_rise)
+  end
+  destroy all
+end
 let decision_ns = decision_fall_ns
 if decision_rise_ns > decision_ns
   let decision_ns = decision_rise_ns
 end
-destroy all
+let move_small_ns = move_small_fall_ns
+if move_small_rise_ns > move_small_ns
+  let move_small_ns = move_small_rise_ns
+end
 
-let trip_high = gain*(low_high + high_high)/2
-let trip_low = gain*(low_low + high_low)/2
 let input_after_high_uv = 1e6*abs(trip_high)
 let input_after_low_uv = 1e6*abs(trip_low)
 let hysteresis_uv = 1e6*abs(trip_high - trip_low)
@@ -204,5 +225,8 @@ print min_input_uv
 print decision_fall_ns
 print decision_rise_ns
 print decision_ns
+print move_small_fall_ns
+print move_small_rise_ns
+print move_small_ns
 .endc
 .end
