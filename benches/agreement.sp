@@ -81,10 +81,13 @@ xcomp_load comp vss dvdd routed_comp
 * in the slow library at -40 C and 1.60 V). It is used at every corner, so
 * the DAC never gets more time than the synthesised controller would give it.
 
-aclk_in [clk rst_n comp trim_ovr trim_in_6 trim_in_5 trim_in_4 trim_in_3 trim_in_2 trim_in_1
-+ trim_in_0] [d_clk d_rst_n d_comp d_trim_ovr d_trim_in_6 d_trim_in_5 d_trim_in_4 d_trim_in_3
+aclk_in [clk rst_n trim_ovr trim_in_6 trim_in_5 trim_in_4 trim_in_3 trim_in_2 trim_in_1
++ trim_in_0] [d_clk d_rst_n d_trim_ovr d_trim_in_6 d_trim_in_5 d_trim_in_4 d_trim_in_3
 + d_trim_in_2 d_trim_in_1 d_trim_in_0] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
+* comp as the controller's registers take it, t_comp before the falling edge
+.include $ROOT/benches/comp_capture.spice
+acomp_in [comp] [d_comp] comp_capture
 actrl [d_clk d_rst_n d_comp d_trim_ovr d_trim_in_6 d_trim_in_5 d_trim_in_4 d_trim_in_3 d_trim_in_2
 + d_trim_in_1 d_trim_in_0] [d_sample d_top_short d_comp_en d_trim_6 d_trim_5 d_trim_4 d_trim_3
 + d_trim_2 d_trim_1 d_trim_0 d_trimh d_dacp_hi_8 d_dacp_hi_7 d_dacp_hi_6 d_dacp_hi_5 d_dacp_hi_4

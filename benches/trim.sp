@@ -55,9 +55,12 @@ xcmp vdd vss clk comp_en topn topp trim_6 trim_5 trim_4 trim_3 trim_2 trim_1 tri
 xroute comp vss vdd routed_comp
 
 * controller: Icarus through d_cosim, 50 ps bridge edges
-aclk_in [clk rst_n comp low low low low low low low low]
-+ [d_clk d_rst_n d_comp d_trim_ovr d_trim_in_6 d_trim_in_5 d_trim_in_4 d_trim_in_3 d_trim_in_2 d_trim_in_1 d_trim_in_0] to_digital
+aclk_in [clk rst_n low low low low low low low low]
++ [d_clk d_rst_n d_trim_ovr d_trim_in_6 d_trim_in_5 d_trim_in_4 d_trim_in_3 d_trim_in_2 d_trim_in_1 d_trim_in_0] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
+* comp as the controller's registers take it, t_comp before the falling edge
+.include $ROOT/benches/comp_capture.spice
+acomp_in [comp] [d_comp] comp_capture
 actrl
 + [d_clk d_rst_n d_comp d_trim_ovr d_trim_in_6 d_trim_in_5 d_trim_in_4 d_trim_in_3 d_trim_in_2 d_trim_in_1 d_trim_in_0]
 + [d_sample d_top_short d_comp_en d_trim_6 d_trim_5 d_trim_4 d_trim_3 d_trim_2 d_trim_1 d_trim_0

@@ -25,6 +25,7 @@ proc timing_text {{changes {}}} {
         hold "hold_slack_ns = 0.3100" \
         comp_slack "comp_slack_ns = 0.2440" \
         comp_max_delay "comp_max_delay_ns = 2.0" \
+        comp_path "comp_path_ns = 1.1010" \
         period "period_ns = 7.8125" \
         load "load dacp_hi\[7\] 1.25e-14" \
         comp_wire "load comp 2.59e-15" \
@@ -88,9 +89,13 @@ test timing-comp "the comp lines are read: slack, delay, period, wire and cells"
     set t [flow::read_timing [write_file comp.txt [timing_text {
         comp_pin2 "comp_pin sky130_fd_sc_hd__a22o_1 A2 X"
         latch "comp_pin sky130_fd_sc_hd__conb_1 HI -"}]]]
-    list [dict get $t comp_slack] [dict get $t comp_max_delay] [dict get $t period] \
+    list [dict get $t comp_slack] [dict get $t comp_max_delay] [dict get $t comp_path] [dict get $t period] \
         [dict get $t loads comp] [dict get $t comp_pins]
-} -result {0.2440 2.0 7.8125 2.59e-15 {{sky130_fd_sc_hd__buf_4 A X} {sky130_fd_sc_hd__a22o_1 A2 X} {sky130_fd_sc_hd__conb_1 HI {}}}}
+} -result {0.2440 2.0 1.1010 7.8125 2.59e-15 {{sky130_fd_sc_hd__buf_4 A X} {sky130_fd_sc_hd__a22o_1 A2 X} {sky130_fd_sc_hd__conb_1 HI {}}}}
+
+test timing-no-comp-path "a session without the comp path fails" -body {
+    flow::read_timing [write_file nopath.txt [timing_text {comp_path ""}]]
+} -returnCodes error -result "no comp path and setup in [file join [temporaryDirectory] nopath.txt]"
 
 test timing-unrouted "a port net without parasitics fails" -body {
     flow::read_timing [write_file unrouted.txt [timing_text {load "load sample 0"}]]
@@ -130,14 +135,51 @@ test timing-missing "a corner without its file fails" -body {
 
 # room on comp
 test comp-window "limit is the SDC's delay plus the slack, t_comp the rest of the half period" -body {
-    set window [flow::comp_window {comp_slack 0.25 comp_max_delay 2.0 period 7.8125}]
+    set window [flow::comp_window {comp_slack 0.25 comp_max_delay 2.0 comp_path 1.2 period 7.8125}]
     list [format %.5f [dict get $window limit]] [format %.5f [dict get $window t_comp]]
 } -result {2.25000 1.65625}
 
 test comp-window-negative "a comp path that misses setup leaves less than the SDC's delay" -body {
-    set window [flow::comp_window {comp_slack -0.30 comp_max_delay 2.0 period 7.8125}]
+    set window [flow::comp_window {comp_slack -0.30 comp_max_delay 2.0 comp_path 1.2 period 7.8125}]
     list [format %.5f [dict get $window limit]] [format %.5f [dict get $window t_comp]]
 } -result {1.70000 2.20625}
+
+test comp-window-path "a capture clock later than the clock point gives t_comp no credit" -body {
+    set window [flow::comp_window {comp_slack 0.458 comp_max_delay 2.4 comp_path 1.101 period 7.8125}]
+    list [format %.5f [dict get $window limit]] [format %.5f [dict get $window t_comp]]
+} -result {2.85800 1.10100}
+
+# comp as the registers take it
+proc capture_windows {tt ss_cold ff_hot} {
+    return [dict create tt [dict create t_comp $tt] ss_cold [dict create t_comp $ss_cold] \
+        ff_hot [dict create t_comp $ff_hot]]
+}
+
+test capture-params "each corner's t_comp lands under its own name" -body {
+    set text [flow::spice_capture [capture_windows 0.6475 1.1013 0.4107] "tclsh x"]
+    regexp -line {^\.param t_comp_tt=\S+ t_comp_ss_cold=\S+ t_comp_ff_hot=\S+$} $text line
+    set line
+} -result {.param t_comp_tt=0.647n t_comp_ss_cold=1.101n t_comp_ff_hot=0.411n}
+
+test capture-order "unequal figures in another order keep their corners" -body {
+    set text [flow::spice_capture [dict create ff_hot {t_comp 0.4} ss_cold {t_comp 1.3} tt {t_comp 0.7}] "tclsh x"]
+    regexp -line {^\.param t_comp_tt=.*$} $text line
+    set line
+} -result {.param t_comp_tt=0.700n t_comp_ss_cold=1.300n t_comp_ff_hot=0.400n}
+
+test capture-bridge "comp is delayed by t_comp on both edges, on top of the bridge's 50 ps" -body {
+    set text [flow::spice_capture [capture_windows 0.6 1.1 0.4] "tclsh x"]
+    list [regexp {rise_delay=\{50p \+ t_comp\} fall_delay=\{50p \+ t_comp\}} $text] \
+        [regexp {vdd < 1.75 \? t_comp_ss_cold : vdd > 1.85 \? t_comp_ff_hot : t_comp_tt} $text]
+} -result {1 1}
+
+test capture-missing "a corner without its timing fails" -body {
+    flow::spice_capture [dict create tt {t_comp 0.6} ff_hot {t_comp 0.4}] "tclsh x"
+} -returnCodes error -result "no comp window at ss_cold"
+
+test capture-outside "a t_comp beyond the half period fails" -body {
+    flow::spice_capture [capture_windows 0.6 4.2 0.4] "tclsh x"
+} -returnCodes error -result "t_comp at ss_cold is outside the half period: 4.2 ns"
 
 # worst over the corners
 test worst-order "the smaller slack wins in either order, setup and hold apart" -body {
