@@ -7,8 +7,8 @@ guelder-sar reference ripple: a fixed SAR sequence, against references held at e
 .csparam conversions={conversions}
 .csparam half={vdd/2}
 
-* The long-settled run moves the comparator clock later by this much, so the
-* DAC lines switch that much earlier against every decision.
+* The long-settled run moves the clock and the controls that follow it later
+* by this much, so the DAC lines switch that much earlier against every decision.
 .param settle_shift=2n
 .csparam settle_shift={settle_shift}
 
@@ -121,6 +121,20 @@ rdrv_dacn_lo_3 q_dacn_lo_3 dacn_lo_3 500
 rdrv_dacn_lo_2 q_dacn_lo_2 dacn_lo_2 500
 rdrv_dacn_lo_1 q_dacn_lo_1 dacn_lo_1 500
 rdrv_dacn_lo_0 q_dacn_lo_0 dacn_lo_0 500
+
+* The third run takes sample, top_short and comp_en from these copies, as
+* late as its clock, so that only the DAC lines move earlier against it.
+* With the lines on time comp_en would rise while the late clock is high,
+* and the comparator would fire once at the sampling instant.
+adelay_sample d_sample d_sample_late shift_by_clock
+adelay_top_short d_top_short d_top_short_late shift_by_clock
+adelay_comp_en d_comp_en d_comp_en_late shift_by_clock
+.model shift_by_clock d_buffer(rise_delay={settle_shift} fall_delay={settle_shift})
+alate [d_sample_late d_top_short_late d_comp_en_late] [q_sample_late q_top_short_late q_comp_en_late]
++ to_analog
+rlate_sample q_sample_late sample 1g
+rlate_top_short q_top_short_late top_short 1g
+rlate_comp_en q_comp_en_late comp_en 1g
 
 * Trapezoidal integration. At tt top_error_lsb read 0.021 LSB with gear at
 * this 1 ns cap, 0.005 with trap, and 0.003 with trap at half the cap and
@@ -270,9 +284,16 @@ meas tran v_second find top_wave at=$&t_second
 let lsb_uv = abs(v_second - v_first)/256*1e6
 print lsb_uv
 
-* third run, references held, the comparator clock later by settle_shift: the
-* DAC has that much longer to settle before each decision, and the comparator
-* still fires, resets and loads the top plates as in the second run
+* third run, references held, the clock and the controls that follow it later
+* by settle_shift: the DAC has that much longer to settle before each
+* decision, and the comparator still fires, resets and loads the top plates
+* as in the second run
+alter rdrv_sample = 1g
+alter rdrv_top_short = 1g
+alter rdrv_comp_en = 1g
+alter rlate_sample = 500
+alter rlate_top_short = 500
+alter rlate_comp_en = 500
 let clock_delay = 1e-9 + tran1.settle_shift
 let clock_high = tran1.tper/2 - 100e-12
 let clock_period = tran1.tper
