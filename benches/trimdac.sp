@@ -46,9 +46,9 @@ save out
 * Trip point of each code by bisection of inp - inn, two decisions a run. The mid
 * code and the ends are searched over +/-80 mV, the others over +/-5 mV about the
 * line through the ends; both end on a 10 uV bracket. Each trial's transient
-* steps at most 50 ps (its print step): against 20 ps the range and the step
-* moved by under 0.05% and the worst carry by 1.6 uV, and the run at tt
-* took 522 s against 657 s, the first on the busier machine.
+* steps at most 20 ps (its print step). At 50 ps the step stepped over the
+* comparator's regeneration at ff_hot, and the worst carry read 85 uV where
+* 20 ps gives 27 uV, with the same range and step.
 foreach c 64 0 127 63 1 126 15 16 31 32 47 48 79 80 95 96 111 112
   let code = $c
   let rest = code
@@ -97,7 +97,7 @@ foreach c 64 0 127 63 1 126 15 16 31 32 47 48 79 80 95 96 111 112
     let vn = 0.6 - mid/2
     alter vinp dc = $&vp
     alter vinn dc = $&vn
-    tran 50p 12n
+    tran 20p 12n
     let last = length(v(out)) - 1
     let decision = v(out)[last]
     if decision > vsupply/2
@@ -134,7 +134,7 @@ while span > 10.5u
   let vn = 0.6 - mid/2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 50p 12n
+  tran 20p 12n
   let last = length(v(out)) - 1
   let decision = v(out)[last]
   if decision > vsupply/2

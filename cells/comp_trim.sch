@@ -16,7 +16,7 @@ C {ipin.sym} -1800 -560 0 0 {name=p9 lab=trim_2}
 C {ipin.sym} -1800 -530 0 0 {name=p10 lab=trim_1}
 C {ipin.sym} -1800 -500 0 0 {name=p11 lab=trim_0}
 C {ipin.sym} -1800 -470 0 0 {name=p12 lab=trimh}
-C {code_shown.sym} -1800 -300 0 0 {name=unit_size only_toplevel=false value=".param unit_length=0.28"}
+C {code_shown.sym} -1800 -300 0 0 {name=unit_size only_toplevel=false value=".param unit_length=0.27"}
 T {unit length, the one size of every unit: it sets the code step, about 0.5 mV at ss_cold} -1800 -370 0 0 0.2 0.2 {}
 T {thermometer decode of trim_6 .. trim_4} -460 -1130 0 0 0.4 0.4 {}
 T {segon_k is high once the top three bits reach k, segoff_k is its complement} -460 -1090 0 0 0.2 0.2 {}
