@@ -230,6 +230,23 @@ rerun this way.
 ``freeze_margin_ns`` inherits that move together with the 0.016 ns of
 ``freeze_ns``.
 
+The comparator with the tail preset
+-----------------------------------
+
+The comparator bench was rerun for the comparator with the tail preset at
+ss_cold, where its decisions are slowest, once with its own settings and
+once with a 20 ps cap, reltol 2.5e-4 and trtol 3.5, both nominal:
+
+=====================  ===========  ===========  ==========  ==============
+Figure                 Own          Tighter      Allowed     Result
+=====================  ===========  ===========  ==========  ==============
+``cm_kick_mv``         10.95        11.75        8.9         converged
+``min_input_uv``       8.94         10.56        28.4        converged
+``hysteresis_uv``      1.63         1.63         11.5        converged
+``decision_ns``        1.461        1.465        5%          converged
+``move_small_ns``      1.621        1.675        5%          converged
+=====================  ===========  ===========  ==========  ==============
+
 Choices of method and step
 --------------------------
 
@@ -257,7 +274,10 @@ Each was made against a run whose figures it must match, at tt:
   but read ``top_error_lsb`` 0.083: not converged.
 - ``trimdac`` with its trials at a 50 ps step in place of 20 ps: range_mv
   40.010 against 40.019, step_uv 635.38 against 635.53, dnl_uv 35.72 against
-  34.17 (5% is 1.7 uV), half_fraction 0.49213 in both.
+  34.17 (5% is 1.7 uV), half_fraction 0.49213 in both. This no longer holds
+  for the comparator with the tail preset, which at ff_hot read dnl_uv 85.0
+  at 50 ps against 27.4 at 20 ps, so the trials are at 20 ps again (failure
+  note "Trim DNL at ff_hot from the trimdac step cap").
 - ``adc`` with trapezoidal integration read 2.35 LSB against 0.71 with gear
   (see the failure note "Trapezoidal integration in the whole-ADC bench"); it
   keeps gear.

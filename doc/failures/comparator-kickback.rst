@@ -65,6 +65,6 @@ held in reset by the nMOS switch in series with a diode-connected nMOS
 evaluation from about one threshold instead of vss. A 0.3 mV decision at
 ss_cold then took 2.57 ns and the kick there fell to 8.8 mV (from a one-trial run of the bench). At ff_hot it
 read 1.28 ns, 28.6 mV of kick, 1.5 uV of hysteresis and 28.7 uV of minimum
-input, so the comparator rows hold. It is not in the schematic yet, because
-the trim, trimdac and noise benches have not been rerun with it, and even so
-ss_cold stays above the budget.
+input, so the comparator rows hold. This tail preset is now part of the
+comparator, together with a stronger tail and wider latch inputs (failure
+note "Late comparator decisions", section "Current-limited tail, faster").

@@ -86,3 +86,54 @@ gate follows it.
 This comparator met its own rows but failed two whole-ADC rows and was
 taken back, so the late decisions stand open (failure note "Comparator with
 a freeze in the whole-ADC benches").
+
+Current-limited tail, faster
+----------------------------
+
+The comparator now keeps its current-limited clocked tail and gets its
+speed from four changes:
+
+* A diode-connected nfet_01v8 (2/0.15) in series with the reset switch of
+  the tail holds the tail at about one threshold in reset (0.9 V at
+  ss_cold, 0.6 V at ff_hot), about 0.3 V below where the pair conducts,
+  instead of at vss.
+* The tail device is 10/0.5 in place of 4/0.5, and the two cut devices in
+  series with it are 12 um each in place of 8 um. At 8 um they limited the
+  current more than the tail device did.
+* The latch inputs are 16/0.15 lvt in place of 2/0.15, so the latch fires
+  with the drains at a lower voltage.
+* ``out`` is a NOR of ``reset`` and ``qb``, a copy of ``q``, so a falling
+  decision reaches ``comp`` one gate after ``reset`` instead of three. A
+  twin of that gate on ``set`` and ``q`` keeps both sides alike. The set
+  and reset inverters are 3/1.5 (see "Hysteresis from set and reset moving
+  before the latch splits").
+
+The comparator leaf now carries its wire loads, and ``sar_comp`` 8 fF on
+each drain. A single run of a short deck at ss_cold splits a 0.3 mV
+decision as follows (the rising one, the slower of the two):
+
+=========================================  =======
+Step                                       Time
+=========================================  =======
+Clock to the tail at 1.0 V                 0.19 ns
+Tail to the integration nodes at 0.4 V     0.55 ns
+Integration nodes to the latch at half     0.47 ns
+Latch to ``comp`` through the SR latch     0.25 ns
+=========================================  =======
+
+The comparator bench reads:
+
+=====================================  ========  ========  ========
+Figure                                 tt        ss_cold   ff_hot
+=====================================  ========  ========  ========
+``decision_ns``, 0.3 mV                1.04 ns   1.46 ns   0.77 ns
+``move_small_ns``, 10 uV past trip     1.08 ns   1.62 ns   0.79 ns
+Smallest input after either sign       18 uV     8.9 uV    14 uV
+Hysteresis                             1.6 uV    1.6 uV    25 uV
+Common-mode kick                       18.4 mV   11.0 mV   35.5 mV
+=====================================  ========  ========  ========
+
+``move_small_ns`` at ss_cold sits 0.78 ns inside the controller's 2.4 ns
+input delay, and 0.05 ns later with half the step cap and tighter
+tolerances. There is still no freeze, so an input closer to the trip point
+than the bench's 10 uV can still decide late.

@@ -77,3 +77,43 @@ over the corners is back under 1.6 (0.80 over 0.50 mV).
 
 With the comparator taken back to its current-limited tail, the units are
 0.28 um again: 539 uV at ss_cold and 791 uV at ff_hot.
+
+Comparator with the tail preset
+-------------------------------
+
+The faster current-limited comparator (failure note "Late comparator
+decisions", section "Current-limited tail, faster") spreads the step a
+little more over the corners, because its tail carries more current at
+ff_hot than at ss_cold, and its pair sits further from weak inversion
+there. Wider latch inputs take some of that back, since the latch fires
+earlier on the drain ramp. A short deck that finds the trip points of codes
+0 and 127 at a 20 ps step gave, with ``unit_length`` at 0.28:
+
+=====================  ==================  ==========  ==========  =====
+Tail, cuts, latch      0.3 mV at ss_cold   ss_cold     ff_hot      Ratio
+=====================  ==================  ==========  ==========  =====
+4/0.5, 8, 2 (2)        3.16 ns             539 uV      791 uV      1.47
+8/0.5, 8, 2            2.08 ns (1)         526 uV      811 uV      1.54
+8/0.5, 8, 4            1.97 ns (1)         531 uV      798 uV      1.50
+8/0.5, 8, 12           1.90 ns (1)         512 uV      748 uV      1.46
+6/0.5, 12, 12          1.74 ns             514 uV      749 uV      1.46
+8/0.5, 12, 12          1.56 ns             525 uV      781 uV      1.49
+10/0.5, 12, 16         1.46 ns             520 uV      781 uV      1.50
+=====================  ==================  ==========  ==========  =====
+
+(1) with the earlier output inverter, about 0.1 ns slower
+
+(2) the comparator before, without its wire loads
+
+The last row is the comparator now in the schematic. The step moves by
+about 0.75 times the relative change of ``unit_length``, so 0.27 um puts
+the ss_cold step just above 0.50 mV. The trimdac bench (at 20 ps, see
+"Trim DNL at ff_hot from the trimdac step cap") reads:
+
+=======  ==========  =======  ========  ==================
+Corner   Range       Step     DNL       Half step + DNL
+=======  ==========  =======  ========  ==================
+tt       39.40 mV    626 uV   26 uV     339 uV
+ss_cold  31.88 mV    506 uV   21 uV     274 uV
+ff_hot   47.68 mV    757 uV   27 uV     406 uV
+=======  ==========  =======  ========  ==================

@@ -30,10 +30,12 @@ the long records such as the SNDR. The datasheet is `doc/datasheet.md`.
 
 The figures below were made by `make test` (through `.ci/run`, with an
 empty HOME) on a clean clone of commit a8d8c2f, which ran `signoff run` on
-`signoff/sar.toml` and `signoff/refbuf.toml` side by side. The later
-commits change only the documents and the pending list. The reference
-ripple, settling and stability rows run on the extracted reference core
-(capacitance only) with the schematic DAC and comparator. The whole-ADC
+`signoff/sar.toml` and `signoff/refbuf.toml` side by side. The commits
+after it changed the documents and the pending list, and then the
+comparator, the trim unit length and the trimdac bench's step (see the
+comparator paragraph below). The reference ripple, settling and stability
+rows run on the extracted reference core (capacitance only) with the
+schematic DAC and comparator. The whole-ADC
 benches (`adc`, `adc_gates`, `agreement`) also hold the extracted reference
 core, with every other block on its schematic. The SNDR rows come from the
 real-number model, whose parameters the model bench measures at each corner
@@ -76,17 +78,33 @@ staircase's 1.18 V span, because the buffers' offsets narrow vrefp - vrefn.
 The bench's codes move by one here and there with small changes of the deck
 (the last landing read 1.46 LSB there).
 
-The comparator decides 0.3 mV in 3.17 ns at ss_cold, later than the 2.4 ns
-that the routed controller allows `comp` (its routed path from the port to
-setup, t_comp, is 1.453 ns at the slow library), and it has no freeze, so a
-late decision could be read two ways by the 35 flops on `comp`. The
+In the run above the comparator decided 0.3 mV in 3.17 ns at ss_cold,
+later than the 2.4 ns that the routed controller allows `comp` (its routed
+path from the port to setup, t_comp, is 1.453 ns at the slow library). The
+comparator now in the tree keeps the current-limited tail but presets it in
+reset, and has a stronger tail, wider latch inputs and a shorter path to
+`comp` (failure note "Late comparator decisions"). Its own benches, run
+with `signoff sim` at each corner but not yet in a clean-clone run, read:
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| comparator.move_small_ns, 10 uV past the trip point | 2.4 ns input delay | 1.08 | 1.62 | 0.79 |
+| comparator.decision_ns, 0.3 mV | | 1.04 | 1.46 | 0.77 |
+| comparator.min_input_uv, hysteresis_uv | at most 293, 117 uV | 18.0, 1.6 | 8.9, 1.6 | 13.9, 24.9 |
+| comparator.cm_kick_mv | at most 100 mV | 18.4 | 11.0 | 35.5 |
+| noise.noise_uv | at most 350 uV | 102 | 68 | 144 |
+| trimdac.range_mv | at least 30 mV | 39.4 | 31.9 | 47.7 |
+| trimdac.step_uv, dnl_uv | | 626, 26 | 506, 21 | 757, 27 |
+| trim.offset_trimmed_uv, 20 samples | at most 586 uV | 308 | 240 | 295 |
+
+It still has no freeze, so an input closer to the trip point than 10 uV can
+decide late enough to be read two ways by the 35 flops on `comp`. The
 transistor benches capture `comp` once for every register through d_cosim,
-with no setup time, so no figure above shows it. A comparator with a biased
-tail and a freeze of its SR latch met the timing in its own bench (freeze
-time 1.52, 2.00 and 1.26 ns at tt, ss_cold and ff_hot) and was taken back
-after it failed `dac_settling` and `model_agreement` in the whole-ADC
-benches (failure note "Comparator with a freeze in the whole-ADC benches").
-The gap stands in `signoff/pending`.
+with no setup time, so no figure shows it. A comparator with a biased tail
+and a freeze of its SR latch was taken back after it failed `dac_settling`
+and `model_agreement` in the whole-ADC benches (failure note "Comparator
+with a freeze in the whole-ADC benches"). The whole-ADC benches have not
+been rerun with the new comparator.
 
 All four planted faults are caught in the same run: the decap's two MIM
 layers in series fails LVS in `signoff/refbuf.toml`; trimh on the wrong

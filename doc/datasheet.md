@@ -62,15 +62,23 @@ fires.
 ### Comparator
 
 The comparator is a dynamic preamplifier followed by a StrongARM latch, an
-SR latch and an output inverter. The preamplifier is a 230 um pfet_01v8_lvt
+SR latch and an output gate. The preamplifier is a 230 um pfet_01v8_lvt
 pair at the top plates' 0.6 V common mode, whose drains integrate up from
-vss through a current-limited tail, and the latch has nfet_01v8_lvt inputs
-on those drains. A plain StrongARM does not fit this common mode at 1.71 V:
-with PMOS inputs the pair's Vsg and both latch thresholds add up to more
-than the supply, and with NMOS inputs the pair sits at its threshold at
-ss_cold and takes 1.6 to 2.5 ns to reach the latch. The tail is held at vss
-in reset and cut once the latch has decided, which bounds the kick on the
-floating top plates. The trim capacitors sit on the preamplifier's drains.
+vss through a current-limited tail (a 10/0.5 lvt device switched by the
+clock), and the latch has 16/0.15 nfet_01v8_lvt inputs on those drains. A
+plain StrongARM does not fit this common mode at 1.71 V: with PMOS inputs
+the pair's Vsg and both latch thresholds add up to more than the supply,
+and with NMOS inputs the pair sits at its threshold at ss_cold and takes
+1.6 to 2.5 ns to reach the latch. In reset a diode-connected NMOS holds the
+tail about one threshold above vss, some 0.3 V below where the pair
+conducts, so each evaluation starts there. Two devices in series with the
+tail cut its current once the latch has decided, which bounds the kick on
+the floating top plates. The output gate is a NOR of the SR latch's reset
+input and its qb, so the slower of the two paths from the latch to `comp`
+is three gates long instead of four. The trim capacitors sit on the
+preamplifier's drains.
+At tt the comparator and its trim bank draw 89 uA from vdd when clocked at
+128 MHz.
 
 The controller captures `comp` in 35 flops (the 34 DAC registers and one
 decision register). Port delays count from the mean arrival of the clock at
@@ -81,14 +89,17 @@ a buf_12 and an a22o_1 into a dfrtp_2), so it accepts `comp` up to 2.454 ns
 after that point, and its SDC gives `comp` a max input delay of 2.4 ns and a
 min input delay of 0.
 
-The comparator does not yet meet that budget. It decides 0.3 mV in about
-2.1 ns at tt, 3.2 ns at ss_cold and 1.5 ns at ff_hot (table below), and it
-has no freeze, so a decision that changes sign late could be read stale by
-some of the 35 flops and not by others. The transistor benches capture
-`comp` through d_cosim once for every register and with no setup time, so
-they cannot show it. A comparator with a biased tail and a freeze of its SR
-latch met the budget in its own bench and was taken back after two
-whole-ADC rows failed; the item stands in `signoff/pending`.
+The comparator meets that budget in its own bench. For an input 10 uV past
+its trip point, after a decision of the other sign, `comp` moves 1.08 ns
+after the clock at tt, 1.62 ns at ss_cold and 0.79 ns at ff_hot, and a
+0.3 mV decision takes 1.04, 1.46 and 0.77 ns (`signoff sim` runs of the
+comparator bench on this design; the table below still holds the comparator
+before it). It has no freeze, so an input still closer to the trip point
+can decide late enough to be read stale by some of the 35 flops and not by
+others. The transistor benches capture `comp` through d_cosim once for
+every register and with no setup time, so they cannot show it. A comparator
+with a biased tail and a freeze of its SR latch was taken back after two
+whole-ADC rows failed; the freeze stands in `signoff/pending`.
 
 ## Results
 
