@@ -82,7 +82,7 @@ C {lab_pin.sym} 1620 -830 0 1 {name=l45 lab=tail_src}
 C {lab_pin.sym} 1580 -800 0 0 {name=l46 lab=set}
 C {lab_pin.sym} 1620 -770 0 1 {name=l47 lab=tail_cut}
 C {lab_pin.sym} 1620 -800 0 1 {name=l48 lab=vdd}
-T {The tail current stops as soon as the latch has decided, so the drains and the tail never swing to vdd under the floating top plates. 12 um each: at 8 um the pair limited the tail current more than MT did.} 1750 -810 0 0 0.2 0.2 {}
+T {The tail current stops as soon as the latch has decided, so the drains and the tail never swing to vdd under the floating top plates. 12 um each: at 8 um these two limited the tail current more than MT did.} 1750 -810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -650 0 0 {name=MC2 L=0.15 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -680 0 1 {name=l49 lab=tail_cut}
 C {lab_pin.sym} 1580 -650 0 0 {name=l50 lab=reset}

@@ -240,11 +240,11 @@ once with a 20 ps cap, reltol 2.5e-4 and trtol 3.5, both nominal:
 =====================  ===========  ===========  ==========  ==============
 Figure                 Own          Tighter      Allowed     Result
 =====================  ===========  ===========  ==========  ==============
-``cm_kick_mv``         10.95        11.75        8.9         converged
+``cm_kick_mv``         11.37        11.73        8.9         converged
 ``min_input_uv``       8.94         10.56        28.4        converged
 ``hysteresis_uv``      1.63         1.63         11.5        converged
-``decision_ns``        1.461        1.465        5%          converged
-``move_small_ns``      1.621        1.675        5%          converged
+``decision_ns``        1.467        1.480        5%          converged
+``move_small_ns``      1.628        1.690        5%          converged
 =====================  ===========  ===========  ==========  ==============
 
 Choices of method and step

@@ -292,7 +292,7 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
        and decides 10 uV 0.6 ns before it was built and met its own rows,
        but failed two whole-ADC rows and was taken back (failure note
        "Comparator with a freeze in the whole-ADC benches"). The comparator
-       with a preset current-limited tail now moves comp 1.62 ns after the
+       with a preset current-limited tail now moves comp 1.63 ns after the
        clock at ss_cold for 10 uV past its trip point, in its own bench
        (failure note "Late comparator decisions"); it has no freeze.
      - ``setup_slack`` and ``hold_slack`` of the ``flow`` bench with comp at

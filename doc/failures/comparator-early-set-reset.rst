@@ -29,4 +29,6 @@ The NMOS of the set and reset inverters is 1.5 um instead of 0.5 um, which
 lowers their threshold, so set and reset stay near vss until latp and latn
 have split. With both rising together at most 0.04 to 0.10 V, the
 comparator bench reads 25 uV of hysteresis at ff_hot, and the ss_cold move
-time is 1.62 ns, 0.04 ns later than with the weak NMOS.
+time is 1.62 ns, 0.04 ns later than with the weak NMOS. The hysteresis that
+remained at ff_hot had a second cause (failure note "Pair conducting into
+reset with the tail preset").

@@ -108,6 +108,10 @@ speed from four changes:
   and reset inverters are 3/1.5 (see "Hysteresis from set and reset moving
   before the latch splits").
 
+``set`` and ``reset`` also pull the tail down to its preset once the latch
+has decided, so that the pair is off before the DAC moves (see "Pair
+conducting into reset with the tail preset").
+
 The comparator leaf now carries its wire loads, and ``sar_comp`` 8 fF on
 each drain. A single run of a short deck at ss_cold splits a 0.3 mV
 decision as follows (the rising one, the slower of the two):
@@ -115,7 +119,7 @@ decision as follows (the rising one, the slower of the two):
 =========================================  =======
 Step                                       Time
 =========================================  =======
-Clock to the tail at 1.0 V                 0.19 ns
+Clock to the tail at 1.0 V                 0.20 ns
 Tail to the integration nodes at 0.4 V     0.55 ns
 Integration nodes to the latch at half     0.47 ns
 Latch to ``comp`` through the SR latch     0.25 ns
@@ -126,14 +130,14 @@ The comparator bench reads:
 =====================================  ========  ========  ========
 Figure                                 tt        ss_cold   ff_hot
 =====================================  ========  ========  ========
-``decision_ns``, 0.3 mV                1.04 ns   1.46 ns   0.77 ns
-``move_small_ns``, 10 uV past trip     1.08 ns   1.62 ns   0.79 ns
-Smallest input after either sign       18 uV     8.9 uV    14 uV
-Hysteresis                             1.6 uV    1.6 uV    25 uV
-Common-mode kick                       18.4 mV   11.0 mV   35.5 mV
+``decision_ns``, 0.3 mV                1.04 ns   1.47 ns   0.78 ns
+``move_small_ns``, 10 uV past trip     1.08 ns   1.63 ns   0.79 ns
+Smallest input after either sign       20 uV     8.9 uV    28 uV
+Hysteresis                             3.1 uV    1.6 uV    29 uV
+Common-mode kick                       18.6 mV   11.4 mV   34.9 mV
 =====================================  ========  ========  ========
 
-``move_small_ns`` at ss_cold sits 0.78 ns inside the controller's 2.4 ns
-input delay, and 0.05 ns later with half the step cap and tighter
+``move_small_ns`` at ss_cold sits 0.77 ns inside the controller's 2.4 ns
+input delay, and 0.06 ns later with half the step cap and tighter
 tolerances. There is still no freeze, so an input closer to the trip point
 than the bench's 10 uV can still decide late.

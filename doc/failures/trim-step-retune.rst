@@ -105,7 +105,8 @@ Tail, cuts, latch      0.3 mV at ss_cold   ss_cold     ff_hot      Ratio
 
 (2) the comparator before, without its wire loads
 
-The last row is the comparator now in the schematic. The step moves by
+The last row is the comparator now in the schematic, but for the pull-down
+of its tail after each decision, which leaves the step as it is. The step moves by
 about 0.75 times the relative change of ``unit_length``, so 0.27 um puts
 the ss_cold step just above 0.50 mV. The trimdac bench (at 20 ps, see
 "Trim DNL at ff_hot from the trimdac step cap") reads:
@@ -113,7 +114,7 @@ the ss_cold step just above 0.50 mV. The trimdac bench (at 20 ps, see
 =======  ==========  =======  ========  ==================
 Corner   Range       Step     DNL       Half step + DNL
 =======  ==========  =======  ========  ==================
-tt       39.40 mV    626 uV   26 uV     339 uV
-ss_cold  31.88 mV    506 uV   21 uV     274 uV
-ff_hot   47.68 mV    757 uV   27 uV     406 uV
+tt       39.40 mV    625 uV   26 uV     338 uV
+ss_cold  31.88 mV    506 uV   24 uV     277 uV
+ff_hot   47.65 mV    756 uV   33 uV     411 uV
 =======  ==========  =======  ========  ==================

@@ -31,4 +31,5 @@ Fix
 The trimdac bench steps its trials at 20 ps. The 50 ps step had been
 chosen at tt with an earlier comparator, where it matched 20 ps (see the
 convergence record), and it costs about a quarter more run time. Half the
-ff_hot step plus its DNL is now 406 uV.
+ff_hot step plus its DNL is now 411 uV with the comparator in the
+schematic.

@@ -88,14 +88,14 @@ with `signoff sim` at each corner but not yet in a clean-clone run, read:
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| comparator.move_small_ns, 10 uV past the trip point | 2.4 ns input delay | 1.08 | 1.62 | 0.79 |
-| comparator.decision_ns, 0.3 mV | | 1.04 | 1.46 | 0.77 |
-| comparator.min_input_uv, hysteresis_uv | at most 293, 117 uV | 18.0, 1.6 | 8.9, 1.6 | 13.9, 24.9 |
-| comparator.cm_kick_mv | at most 100 mV | 18.4 | 11.0 | 35.5 |
-| noise.noise_uv | at most 350 uV | 102 | 68 | 144 |
-| trimdac.range_mv | at least 30 mV | 39.4 | 31.9 | 47.7 |
-| trimdac.step_uv, dnl_uv | | 626, 26 | 506, 21 | 757, 27 |
-| trim.offset_trimmed_uv, 20 samples | at most 586 uV | 308 | 240 | 295 |
+| comparator.move_small_ns, 10 uV past the trip point | 2.4 ns input delay | 1.08 | 1.63 | 0.79 |
+| comparator.decision_ns, 0.3 mV | | 1.04 | 1.47 | 0.78 |
+| comparator.min_input_uv, hysteresis_uv | at most 293, 117 uV | 19.6, 3.1 | 8.9, 1.6 | 28.4, 29.1 |
+| comparator.cm_kick_mv | at most 100 mV | 18.6 | 11.4 | 34.9 |
+| noise.noise_uv | at most 350 uV | 102 | 68 | 145 |
+| trimdac.range_mv | at least 30 mV | 39.4 | 31.9 | 47.6 |
+| trimdac.step_uv, dnl_uv | | 625, 26 | 506, 24 | 756, 33 |
+| trim.offset_trimmed_uv, 20 samples | at most 586 uV | 301 | 237 | 332 |
 
 It still has no freeze, so an input closer to the trip point than 10 uV can
 decide late enough to be read two ways by the 35 flops on `comp`. The

@@ -71,14 +71,15 @@ the pair's Vsg and both latch thresholds add up to more than the supply,
 and with NMOS inputs the pair sits at its threshold at ss_cold and takes
 1.6 to 2.5 ns to reach the latch. In reset a diode-connected NMOS holds the
 tail about one threshold above vss, some 0.3 V below where the pair
-conducts, so each evaluation starts there. Two devices in series with the
-tail cut its current once the latch has decided, which bounds the kick on
-the floating top plates. The output gate is a NOR of the SR latch's reset
+conducts, so each evaluation starts there. Once the latch has decided, two
+devices in series with the tail cut its current, which bounds the kick on
+the floating top plates, and the tail is pulled down to its preset, so the
+pair is off before the DAC moves. The output gate is a NOR of the SR latch's reset
 input and its qb, so the slower of the two paths from the latch to `comp`
 is three gates long instead of four. The trim capacitors sit on the
 preamplifier's drains.
-At tt the comparator and its trim bank draw 89 uA from vdd when clocked at
-128 MHz.
+At tt the comparator and its trim bank draw 90 uA from vdd when clocked at
+128 MHz (71 uA before the tail preset).
 
 The controller captures `comp` in 35 flops (the 34 DAC registers and one
 decision register). Port delays count from the mean arrival of the clock at
@@ -91,8 +92,8 @@ min input delay of 0.
 
 The comparator meets that budget in its own bench. For an input 10 uV past
 its trip point, after a decision of the other sign, `comp` moves 1.08 ns
-after the clock at tt, 1.62 ns at ss_cold and 0.79 ns at ff_hot, and a
-0.3 mV decision takes 1.04, 1.46 and 0.77 ns (`signoff sim` runs of the
+after the clock at tt, 1.63 ns at ss_cold and 0.79 ns at ff_hot, and a
+0.3 mV decision takes 1.04, 1.47 and 0.78 ns (`signoff sim` runs of the
 comparator bench on this design; the table below still holds the comparator
 before it). It has no freeze, so an input still closer to the trip point
 can decide late enough to be read stale by some of the 35 flops and not by
