@@ -86,3 +86,58 @@ gate follows it.
 This comparator met its own rows but failed two whole-ADC rows and was
 taken back, so the late decisions stand open (failure note "Comparator with
 a freeze in the whole-ADC benches").
+
+Current-limited tail, faster
+----------------------------
+
+The comparator now keeps its current-limited clocked tail and gets its
+speed from four changes:
+
+* A diode-connected nfet_01v8 (2/0.15) in series with the reset switch of
+  the tail holds the tail at about one threshold in reset (0.9 V at
+  ss_cold, 0.6 V at ff_hot), about 0.3 V below where the pair conducts,
+  instead of at vss.
+* The tail device is 10/0.5 in place of 4/0.5, and the two cut devices in
+  series with it are 12 um each in place of 8 um. At 8 um they limited the
+  current more than the tail device did.
+* The latch inputs are 16/0.15 lvt in place of 2/0.15, so the latch fires
+  with the drains at a lower voltage.
+* ``out`` is a NOR of ``reset`` and ``qb``, a copy of ``q``, so a falling
+  decision reaches ``comp`` one gate after ``reset`` instead of three. A
+  twin of that gate on ``set`` and ``q`` keeps both sides alike. The set
+  and reset inverters are 3/1.5 (see "Hysteresis from set and reset moving
+  before the latch splits").
+
+``set`` and ``reset`` also pull the tail down to its preset once the latch
+has decided, so that the pair is off before the DAC moves (see "Pair
+conducting into reset with the tail preset").
+
+The comparator leaf now carries its wire loads, and ``sar_comp`` 8 fF on
+each drain. A single run of a short deck at ss_cold splits a 0.3 mV
+decision as follows (the rising one, the slower of the two):
+
+=========================================  =======
+Step                                       Time
+=========================================  =======
+Clock to the tail at 1.0 V                 0.20 ns
+Tail to the integration nodes at 0.4 V     0.55 ns
+Integration nodes to the latch at half     0.47 ns
+Latch to ``comp`` through the SR latch     0.25 ns
+=========================================  =======
+
+The comparator bench reads:
+
+=====================================  ========  ========  ========
+Figure                                 tt        ss_cold   ff_hot
+=====================================  ========  ========  ========
+``decision_ns``, 0.3 mV                1.04 ns   1.47 ns   0.78 ns
+``move_small_ns``, 10 uV past trip     1.08 ns   1.63 ns   0.79 ns
+Smallest input after either sign       20 uV     8.9 uV    28 uV
+Hysteresis                             3.1 uV    1.6 uV    29 uV
+Common-mode kick                       18.6 mV   11.4 mV   34.9 mV
+=====================================  ========  ========  ========
+
+``move_small_ns`` at ss_cold sits 0.77 ns inside the controller's 2.4 ns
+input delay, and 0.06 ns later with half the step cap and tighter
+tolerances. There is still no freeze, so an input closer to the trip point
+than the bench's 10 uV can still decide late.
