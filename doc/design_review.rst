@@ -296,8 +296,8 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
        clock at ss_cold for 10 uV past its trip point, in its own bench
        (failure note "Late comparator decisions"); it has no freeze.
      - ``setup_slack`` and ``hold_slack`` of the ``flow`` bench with comp at
-       2.4 ns. The comparator's side stands in ``signoff/pending``
-       (``comparator_speed``, ``comparator_freeze``).
+       2.4 ns, the row ``comparator_speed`` at every corner, and B9. The
+       freeze stands in ``signoff/pending`` (``comparator_freeze``).
    * - B2
      - ``cells/comparator.sch`` is a dynamic preamplifier followed by a
        latch, while the documents called it a StrongARM.
@@ -311,10 +311,9 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
      - Every leaf netlist held kit devices only, with no wire capacitance,
        though the comparator's drains set the trim step and the noise.
      - Serious
-     - In part. comp_trim carries 2 fF on each internal net and 5 fF on a
-       net with more than eight device terminals. The comparator that
-       carried its loads (and 8 fF on each drain in ``sar_comp``) was taken
-       back with the freeze.
+     - In part. comp_trim and the comparator carry 2 fF on each internal
+       net and 5 fF on a net with more than eight device terminals, and
+       ``sar_comp`` 8 fF on each drain.
      - Every trim row. The other leaves' loads stand in ``signoff/pending``
        (``leaf_wire_loads``).
    * - B4
@@ -342,6 +341,12 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
      - Minor
      - Each corrected with the comparator change.
      - The documents.
+   * - B9
+     - ss_cold, comp read as the routed registers take it, 1.10 ns before
+       the falling edge: 3.3 ns decisions read stale, 36.6 LSB.
+     - Serious
+     - A faster comparator, 1.63 ns for 10 uV.
+     - ``function`` at ss_cold, ``comparator_speed``.
    * - F1
      - An NMOS-input StrongARM at the 0.6 V common mode: at ss_cold the lvt
        pair sits at its threshold and its drains take 1.6 to 2.5 ns to reach

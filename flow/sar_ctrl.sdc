@@ -23,8 +23,10 @@ set_timing_derate -late 1.05
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# The comparator freezes comp at most this long after the rising edge that
-# fires it. scripts/flow.tcl reads comp_max_delay for the room left on comp.
+# The comparator moves comp within this time of the rising edge that fires
+# it, for any input 10 uV or more beyond its trip point, at every corner
+# (row comparator_speed). scripts/flow.tcl reads comp_max_delay for the room
+# left on comp.
 set comp_max_delay 2.4
 set_input_delay {*}$outside -max $comp_max_delay [get_ports comp]
 set_input_delay {*}$outside -min 0.0 [get_ports comp]
