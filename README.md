@@ -29,82 +29,72 @@ the long records such as the SNDR. The datasheet is `doc/datasheet.md`.
 ## Results
 
 The figures below were made by `make test` (through `.ci/run`, with an
-empty HOME) on a clean clone of commit a8d8c2f, which ran `signoff run` on
-`signoff/sar.toml` and `signoff/refbuf.toml` side by side. The commits
-after it changed the documents and the pending list, and then the
-comparator, the trim unit length and the trimdac bench's step (see the
-comparator paragraph below). The reference ripple, settling and stability
-rows run on the extracted reference core (capacitance only) with the
-schematic DAC and comparator. The whole-ADC
+empty HOME) on a clean clone of commit 8a2441f, which ran `signoff run` on
+`signoff/sar.toml` and `signoff/refbuf.toml` side by side. The later
+commits change only the documents and the pending list. The reference
+ripple, settling and stability rows run on the extracted reference core
+(capacitance only) with the schematic DAC and comparator. The whole-ADC
 benches (`adc`, `adc_gates`, `agreement`) also hold the extracted reference
 core, with every other block on its schematic. The SNDR rows come from the
 real-number model, whose parameters the model bench measures at each corner
 and sample on the same netlists, the extracted core included. Every other
 figure comes from the schematic: the leaf cells netlisted from their xschem
-schematics, with junction areas (the estimated wire loads are in comp_trim
-alone so far). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, R
-and C high) and ff_hot (1.89 V, 85 C, R and C low). Offsets are the worst of
-20 fixed-seed mismatch samples at each corner.
+schematics, with junction areas (the estimated wire loads are in the
+comparator and comp_trim so far). The corners are tt (1.8 V, 27 C), ss_cold
+(1.71 V, -20 C, R and C high) and ff_hot (1.89 V, 85 C, R and C low).
+Offsets are the worst of 20 fixed-seed mismatch samples at each corner.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
-| sndr, sndr_stretch | model.sndr_db, 3.979 MHz at -1 dBFS, worst of 4 samples | at least 56 dB (58 stretch) | 59.89 | 59.64 | 59.15 | model |
-| model_agreement | agreement.code_diff_lsb, 8 samples of a sine | at most 2 LSB | 2 | 1 | 1 | model against schematic with the extracted core |
-| function_tt, function | adc.code_error_lsb, after a best-fit gain and offset | at most 2 LSB | 0.61 | 1.68 | 0.92 | schematic with the extracted core |
-| | adc.fs_vpp, full scale from the fit | | 1.185 V | 1.177 V | 1.192 V | schematic with the extracted core |
-| function_gates (project) | adc_gates.code_error_lsb, synthesised controller on transistors | at most 2 LSB | 4.44 (not converged, open) | | | schematic with the extracted core |
-| power | adc_gates.power_mw | at most 3 mW | 2.30 | | | schematic with the extracted core |
-| ref_ripple | ripple.ripple_uv, mid-scale pair | at most 586 uV | 158 | 132 | 201 | extracted core |
-| ripple_worst (project) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 375 | 309 | 476 | extracted core |
-| dac_settling (project) | ripple.top_error_lsb, against DAC edges 2 ns earlier | at most 0.1 LSB | 0.006 | 0.002 | 0.009 | extracted core |
-| offset_trimmed | trim.offset_trimmed_uv | at most 586 uV | 294 | 243 | 323 | schematic |
-| offset_trimmed_quick (project) | trim.offset_trimmed_uv, 4 samples | at most 527 uV | 141 | | | schematic |
-| offset_untrimmed | trim.offset_untrimmed_mv (reported) | | 4.9 | 4.2 | 6.2 | schematic |
+| sndr, sndr_stretch | model.sndr_db, 3.979 MHz at -1 dBFS, worst of 4 samples | at least 56 dB (58 stretch) | 59.65 | 59.61 | 58.86 | model |
+| model_agreement | agreement.code_diff_lsb, 8 samples of a sine | at most 2 LSB | 1 | 2 | 1 | model against schematic with the extracted core |
+| function_tt, function | adc.code_error_lsb, after a best-fit gain and offset | at most 2 LSB | 0.87 | 1.26 | 0.43 | schematic with the extracted core |
+| | adc.fs_vpp, full scale from the fit | | 1.186 V | 1.178 V | 1.192 V | schematic with the extracted core |
+| function_gates (project) | adc_gates.code_error_lsb, synthesised controller on transistors | at most 2 LSB | 3.20 (not converged, open) | | | schematic with the extracted core |
+| power | adc_gates.power_mw | at most 3 mW | 2.31 | | | schematic with the extracted core |
+| ref_ripple | ripple.ripple_uv, mid-scale pair | at most 586 uV | 155 | 131 | 202 | extracted core |
+| ripple_worst (project) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 377 | 310 | 502 | extracted core |
+| dac_settling (project) | ripple.top_error_lsb, against DAC edges 2 ns earlier | at most 0.1 LSB | 0.013 | 0.033 | 0.084 | extracted core |
+| offset_trimmed | trim.offset_trimmed_uv | at most 586 uV | 301 | 237 | 332 | schematic |
+| offset_trimmed_quick (project) | trim.offset_trimmed_uv, 4 samples | at most 527 uV | 213 | | | schematic |
+| offset_untrimmed | trim.offset_untrimmed_mv (reported) | | 4.1 | 4.0 | 4.1 | schematic |
 | trim_time | trim.trim_cycles | at most 64 | 51.2 | 51.2 | 51.2 | schematic |
-| trim_range | trimdac.range_mv | at least 30 mV | 41.7 | 33.9 | 49.8 | schematic |
-| | trimdac.step_uv, dnl_uv, half_fraction | | 662, 35, 0.49 | 539, 34, 0.49 | 791, 46, 0.49 | schematic |
-| comparator_noise | noise.noise_uv, estimated from .noise | at most 350 uV | 86 | 62 | 122 | schematic |
-| comparator_min_input (project) | comparator.min_input_uv, right decision after either sign | at most 293 uV | 7.0 | 5.7 | 34.7 | schematic |
-| comparator_hysteresis (project) | comparator.hysteresis_uv | at most 117 uV | 1.6 | 0.0 | 7.4 | schematic |
-| comparator_kick (project) | comparator.cm_kick_mv, common mode on the floating top plates | at most 100 mV | 18.2 | 12.5 | 32.1 | schematic |
-| | comparator.decision_ns, 0.3 mV input (controller input delay 2.4 ns) | | 2.02 | 3.17 | 1.42 | schematic |
+| trim_range | trimdac.range_mv | at least 30 mV | 39.4 | 31.9 | 47.6 | schematic |
+| | trimdac.step_uv, dnl_uv, half_fraction | | 625, 26, 0.49 | 506, 24, 0.49 | 756, 33, 0.51 | schematic |
+| comparator_noise | noise.noise_uv, estimated from .noise | at most 350 uV | 102 | 68 | 145 | schematic |
+| comparator_speed (project) | comparator.move_small_ns, clock to comp for 10 uV past the trip point | at most 2.4 ns | 1.08 | 1.63 | 0.79 | schematic |
+| | comparator.decision_ns, 0.3 mV input | | 1.04 | 1.47 | 0.78 | schematic |
+| comparator_min_input (project) | comparator.min_input_uv, right decision after either sign | at most 293 uV | 19.6 | 8.9 | 28.4 | schematic |
+| comparator_hysteresis (project) | comparator.hysteresis_uv | at most 117 uV | 3.1 | 1.6 | 29.1 | schematic |
+| comparator_kick (project) | comparator.cm_kick_mv, common mode on the floating top plates | at most 100 mV | 18.6 | 11.4 | 34.9 | schematic |
 | stability_900, _600, _300 | stability.pm_*_deg | at least 60 deg | 90.9, 90.8, 91.8 | 91.0, 91.0, 91.7 | 90.8, 90.6, 92.0 | extracted core |
 | logic_bench, logic_reset | logic.failures, unknown_outputs | 0, 0 | 0, 0 | | | RTL with the model |
 | flow_violations, setup_slack, hold_slack | flow.violations, setup_slack_ns, hold_slack_ns, worst of the slow and fast libraries | 0, at least 0, at least 0 | 0, +0.017 ns, +0.149 ns | | | routed controller |
 
-The ss_cold code error (1.68 LSB) holds its row with little margin. Its end
-codes clip at 0 and 1023: the full scale there is 1.177 Vpp, just under the
-staircase's 1.18 V span, because the buffers' offsets narrow vrefp - vrefn.
-The bench's codes move by one here and there with small changes of the deck
-(the last landing read 1.46 LSB there).
+The whole-ADC and trim benches read `comp` as the controller's registers
+take it. Their d_cosim bridge passes `comp` to the RTL t_comp late, where
+t_comp is the longest routed path from the comp port to a register plus
+its setup, at the kit's library nearest each corner with the 5% derate:
+0.67, 1.10 and 0.42 ns at tt, ss_cold and ff_hot (ss_n40C_1v76 stands for
+ss_cold). `make flow` writes these into `benches/comp_capture.spice`. A
+decision that moves `comp` later than 3.9 ns less t_comp after the rising
+edge is therefore read as the decision before it, as the routed controller
+would read it. The comparator moves `comp` for an input 10 uV beyond its
+trip point 1.63 ns after the rising edge at ss_cold, which leaves 1.18 ns
+there. Its tail is held about one threshold above vss in reset, and its
+tail device, latch inputs and output gate were sized for speed (failure
+note "Late comparator decisions").
 
-In the run above the comparator decided 0.3 mV in 3.17 ns at ss_cold,
-later than the 2.4 ns that the routed controller allows `comp` (its routed
-path from the port to setup, t_comp, is 1.453 ns at the slow library). The
-comparator now in the tree keeps the current-limited tail but presets it in
-reset, and has a stronger tail, wider latch inputs and a shorter path to
-`comp` (failure note "Late comparator decisions"). Its own benches, run
-with `signoff sim` at each corner but not yet in a clean-clone run, read:
+The comparator has no freeze, so an input still closer to its trip point
+regenerates for longer and could be read two ways by the 35 flops on
+`comp`. Between its 0.3 mV and 10 uV times the latch takes about 47 ps an
+e-fold at ss_cold, so such an input would have to lie within about
+2e-16 V of the trip point (an extrapolation, not a run). The freeze stands
+in `signoff/pending`.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| comparator.move_small_ns, 10 uV past the trip point | 2.4 ns input delay | 1.08 | 1.63 | 0.79 |
-| comparator.decision_ns, 0.3 mV | | 1.04 | 1.47 | 0.78 |
-| comparator.min_input_uv, hysteresis_uv | at most 293, 117 uV | 19.6, 3.1 | 8.9, 1.6 | 28.4, 29.1 |
-| comparator.cm_kick_mv | at most 100 mV | 18.6 | 11.4 | 34.9 |
-| noise.noise_uv | at most 350 uV | 102 | 68 | 145 |
-| trimdac.range_mv | at least 30 mV | 39.4 | 31.9 | 47.6 |
-| trimdac.step_uv, dnl_uv | | 625, 26 | 506, 24 | 756, 33 |
-| trim.offset_trimmed_uv, 20 samples | at most 586 uV | 301 | 237 | 332 |
-
-It still has no freeze, so an input closer to the trip point than 10 uV can
-decide late enough to be read two ways by the 35 flops on `comp`. The
-transistor benches capture `comp` once for every register through d_cosim,
-with no setup time, so no figure shows it. A comparator with a biased tail
-and a freeze of its SR latch was taken back after it failed `dac_settling`
-and `model_agreement` in the whole-ADC benches (failure note "Comparator
-with a freeze in the whole-ADC benches"). The whole-ADC benches have not
-been rerun with the new comparator.
+At ss_cold the staircase's end codes clip at 0 and 1023, because the
+buffers' offsets narrow the full scale to 1.178 Vpp there, under the
+specification's 1.2 Vpp and the staircase's 1.18 V span.
 
 All four planted faults are caught in the same run: the decap's two MIM
 layers in series fails LVS in `signoff/refbuf.toml`; trimh on the wrong
@@ -124,8 +114,8 @@ crossed corners (fast and hot at 1.71 V, slow and cold with R and C low,
 fast and hot with R and C high, sf and fs) are in `doc/crossed_corners.md`,
 made by `make crossed`: every block bench met every row there, the worst
 being ripple_worst at 536 uV (fast and hot with R and C high). Those runs
-hold the earlier trim bank and controller, and the present ones have not
-been run at the crossed corners yet (listed in `signoff/pending`).
+hold the earlier comparator, trim bank and controller, and the present ones
+have not been run at the crossed corners yet (listed in `signoff/pending`).
 
 ### Mismatch of the whole ADC
 
@@ -154,9 +144,13 @@ records the choice of integration method and step for each bench). With the
 earlier comparator every figure of the four moved by less than a tenth of its
 margin. A comparator with a freeze, since taken back, was rerun with the
 lean trim bank: the trim bench held, and that comparator's
-`freeze_margin_ns` moved by more than a tenth of its margin. The benches of
-the present tree were not rerun this way. The gate-level bench is not converged at any setting that fits its time
-allowance, and stands open in `signoff/pending`.
+`freeze_margin_ns` moved by more than a tenth of its margin. Of the present
+tree, the comparator bench was rerun this way at ss_cold, where its
+decisions are slowest, and converged (`move_small_ns` 1.628 against
+1.690 ns), and the ripple bench at ff_hot, where `dac_settling` has the
+least margin (see `doc/convergence.rst`); `adc`, `agreement` and `trim` were
+not. The gate-level bench is not converged at any setting that fits its
+time allowance, and stands open in `signoff/pending`.
 
 ### Bench cost
 
@@ -165,23 +159,24 @@ loaded near 8 throughout and nothing else running.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| adc | 3 | 50 to 56 |
-| adc_gates | 1 | 51 |
-| ripple (extracted core) | 3 | 25 to 27 |
-| agreement | 3 | 23 to 25 |
-| flow | 1 | 7 |
-| trimdac | 3 | 2.4 to 2.6 |
-| comparator | 3 | 1.0 to 1.1 |
-| trim | 63 | 0.80 on average, at most 1.09 |
-| model | 13 | 0.8 to 1.1 |
-| noise, stability, logic | 3, 3, 1 | under 0.5 |
-| faults (three) | 3 | 2.2 in all |
-| `signoff/refbuf.toml`, whole run | 1 | about 3 |
+| adc | 3 | 31 to 33 |
+| adc_gates | 1 | 30 |
+| ripple (extracted core) | 3 | 15 to 16 |
+| agreement | 3 | 14 to 15 |
+| flow | 1 | 3.5 |
+| trimdac | 3 | 2.4 to 2.5 |
+| comparator | 3 | 0.5 to 0.6 |
+| trim | 63 | 0.46 on average, at most 0.59 |
+| model | 13 | 0.4 to 0.5 |
+| noise, stability, logic | 3, 3, 1 | under 0.2 |
+| faults (three) | 3 | 0.9 in all |
+| `signoff/refbuf.toml`, whole run | 1 | under 1 |
 
-The whole `.ci/run` took 62 minutes (3,702 s) of wall time, against 108
-minutes at the last landing, because the longest runs now start first and
-the trim bank is a quarter of its former size. That is still over the
-30-minute aim and the 45-minute bound, and the costs stand in
+The whole `.ci/run` took 36 minutes (2,147 s) of wall time, against 62
+minutes at the last landing. Every bench that holds the comparator ran
+faster with the present one, the whole-ADC runs by about 40%, on a machine
+loaded alike; the runs were not profiled for the cause. That is inside the 45-minute
+bound and still over the 30-minute aim, and the costs stand in
 `signoff/pending`.
 
 ## Getting started
@@ -198,7 +193,7 @@ make        # netlists, controller views, the drawn reference core, and one typi
 make test   # everything from source, the measurement tests, signoff on both configurations side by side, the pending list
 ```
 
-`make test` (through `.ci/run`) was run on a fresh clone of commit a8d8c2f
+`make test` (through `.ci/run`) was run on a fresh clone of commit 8a2441f
 with an empty HOME and gave the results above. `make` was last run on its
 own on a fresh clone of commit c8a6585, where it took 60 minutes, most of it
 the typical whole-ADC run; its `adc` run is the one that `make test` also

@@ -74,75 +74,83 @@ tail about one threshold above vss, some 0.3 V below where the pair
 conducts, so each evaluation starts there. Once the latch has decided, two
 devices in series with the tail cut its current, which bounds the kick on
 the floating top plates, and the tail is pulled down to its preset, so the
-pair is off before the DAC moves. The output gate is a NOR of the SR latch's reset
-input and its qb, so the slower of the two paths from the latch to `comp`
-is three gates long instead of four. The trim capacitors sit on the
-preamplifier's drains.
-At tt the comparator and its trim bank draw 90 uA from vdd when clocked at
-128 MHz (71 uA before the tail preset).
+pair is off before the DAC moves. The output gate is a NOR of the SR
+latch's reset input and its qb, so the slower of the two paths from the
+latch to `comp` is three gates long. The trim capacitors sit on the
+preamplifier's drains. At tt the comparator and its trim bank draw 90 uA
+from vdd when clocked at 128 MHz.
 
 The controller captures `comp` in 35 flops (the 34 DAC registers and one
 decision register). Port delays count from the mean arrival of the clock at
 the controller's registers, and the comparator takes its clock from the same
-point. The routed controller takes 1.453 ns from the comp port to setup at
-the slow library (t_comp, ss_n40C_1v60 with the 5% derate, through a buf_8,
-a buf_12 and an a22o_1 into a dfrtp_2), so it accepts `comp` up to 2.454 ns
-after that point, and its SDC gives `comp` a max input delay of 2.4 ns and a
-min input delay of 0.
+point. The SDC gives `comp` a max input delay of 2.4 ns and a min input
+delay of 0, and the routed controller accepts `comp` up to 2.454 ns after
+that point at the slow library (ss_n40C_1v60 with the 5% derate). Its
+longest path from the comp port to a register plus that register's setup
+(t_comp) runs through a buf_8, a buf_12 and an a22o_1 into a dfrtp_2:
 
-The comparator meets that budget in its own bench. For an input 10 uV past
-its trip point, after a decision of the other sign, `comp` moves 1.08 ns
-after the clock at tt, 1.63 ns at ss_cold and 0.79 ns at ff_hot, and a
-0.3 mV decision takes 1.04, 1.47 and 0.78 ns (`signoff sim` runs of the
-comparator bench on this design; the table below still holds the comparator
-before it). It has no freeze, so an input still closer to the trip point
-can decide late enough to be read stale by some of the 35 flops and not by
-others. The transistor benches capture `comp` through d_cosim once for
-every register and with no setup time, so they cannot show it. A comparator
-with a biased tail and a freeze of its SR latch was taken back after two
-whole-ADC rows failed; the freeze stands in `signoff/pending`.
+| Library | Stands for | t_comp |
+|---|---|---|
+| tt_025C_1v80 | tt | 0.67 ns |
+| ss_n40C_1v76 | ss_cold | 1.10 ns |
+| ff_100C_1v95 | ff_hot | 0.42 ns |
+| ss_n40C_1v60 | the flow's slow corner | 1.53 ns |
+
+The comparator moves `comp` for an input 10 uV past its trip point, after a
+decision of the other sign, 1.08 ns after the clock at tt, 1.63 ns at
+ss_cold and 0.79 ns at ff_hot (row `comparator_speed`, at most 2.4 ns), so
+every such decision reaches the registers with 1.18 ns to spare at ss_cold.
+The whole-ADC and trim benches read `comp` t_comp before the falling edge,
+as these registers do. The comparator has no freeze, so an input closer to
+its trip point regenerates for longer, and one within about 2e-16 V of it
+(an extrapolation of the latch's 47 ps an e-fold at ss_cold) could be read
+stale by some of the 35 flops and not by others. The freeze stands in
+`signoff/pending`.
 
 ## Results
 
 The transistor figures come from the schematic (leaf cells netlisted from
-their xschem schematics with junction areas; of the estimated wire loads only
-the trim bank's are in so far), with the extracted reference core wherever a
-bench holds the reference buffers (the reference rows and the whole-ADC
-benches `adc`, `adc_gates` and `agreement`). The model figures come from the
-real-number model, whose parameters the model bench measures on the same
-netlists at each corner and sample. The corners are tt (1.8 V, 27 C),
-ss_cold (1.71 V, -20 C, R and C high) and ff_hot (1.89 V, 85 C, R and C low).
+their xschem schematics with junction areas; of the estimated wire loads
+only the comparator's and the trim bank's are in so far), with the
+extracted reference core wherever a bench holds the reference buffers (the
+reference rows and the whole-ADC benches `adc`, `adc_gates` and
+`agreement`). The model figures come from the real-number model, whose
+parameters the model bench measures on the same netlists at each corner and
+sample. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, R and C
+high) and ff_hot (1.89 V, 85 C, R and C low).
 
-All figures below come from `make test` on a clean clone of commit a8d8c2f
+All figures below come from `make test` on a clean clone of commit 8a2441f
 (`.ci/run`, which runs `signoff run` on both configurations). Offsets are
 the worst of 20 fixed-seed mismatch samples at each corner, and SNDR the
-worst of four.
+worst of four. The whole-ADC and trim benches read `comp` t_comp before the
+falling edge, as the routed controller's registers take it.
 
 | Figure | Limit | tt | ss_cold | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|
-| SNDR, 3.979 MHz at -1 dBFS, worst of 4 samples | at least 56 dB | 59.89 | 59.64 | 59.15 | model | `model` |
-| SFDR, same runs, worst | | 74.5 | 67.5 | 75.1 | model | `model` |
-| Model codes against transistor codes, 8 samples of a sine | at most 2 LSB | 2 | 1 | 1 | model against schematic with the extracted core | `agreement` |
-| Code error after best-fit gain and offset, 16 steps | at most 2 LSB | 0.61 | 1.68 | 0.92 | schematic with the extracted core | `adc` |
-| Full scale from the fit | | 1.185 V | 1.177 V | 1.192 V | schematic with the extracted core | `adc` |
-| Power at 8 MS/s | at most 3 mW | 2.30 | | | schematic with the extracted core | `adc_gates` |
-| Reference ripple, mid-scale pair | at most 586 uV | 158 | 132 | 201 | extracted core | `ripple` |
-| Reference ripple, code 160 after code 0 | at most 586 uV | 375 | 309 | 476 | extracted core | `ripple` |
-| DAC top-plate error at the decision instants | at most 0.1 LSB | 0.006 | 0.002 | 0.009 | extracted core | `ripple` |
-| Trimmed comparator offset | at most 586 uV | 294 | 243 | 323 | schematic | `trim` |
-| Untrimmed comparator offset (reported) | | 4.9 mV | 4.2 mV | 6.2 mV | schematic | `trim` |
+| SNDR, 3.979 MHz at -1 dBFS, worst of 4 samples | at least 56 dB | 59.65 | 59.61 | 58.86 | model | `model` |
+| SFDR, same runs, worst | | 73.1 | 67.4 | 74.4 | model | `model` |
+| Model codes against transistor codes, 8 samples of a sine | at most 2 LSB | 1 | 2 | 1 | model against schematic with the extracted core | `agreement` |
+| Code error after best-fit gain and offset, 16 steps | at most 2 LSB | 0.87 | 1.26 | 0.43 | schematic with the extracted core | `adc` |
+| Full scale from the fit | | 1.186 V | 1.178 V | 1.192 V | schematic with the extracted core | `adc` |
+| Power at 8 MS/s | at most 3 mW | 2.31 | | | schematic with the extracted core | `adc_gates` |
+| Reference ripple, mid-scale pair | at most 586 uV | 155 | 131 | 202 | extracted core | `ripple` |
+| Reference ripple, code 160 after code 0 | at most 586 uV | 377 | 310 | 502 | extracted core | `ripple` |
+| DAC top-plate error at the decision instants | at most 0.1 LSB | 0.013 | 0.033 | 0.084 | extracted core | `ripple` |
+| Trimmed comparator offset | at most 586 uV | 301 | 237 | 332 | schematic | `trim` |
+| Untrimmed comparator offset (reported) | | 4.1 mV | 4.0 mV | 4.1 mV | schematic | `trim` |
 | Trim search, clocks from reset release | at most 64 | 51.2 | 51.2 | 51.2 | schematic | `trim` |
-| Trim range | at least 30 mV | 41.7 | 33.9 | 49.8 | schematic | `trimdac` |
-| Trim step and its DNL | | 662, 35 uV | 539, 34 uV | 791, 46 uV | schematic | `trimdac` |
-| Comparator noise, estimated from .noise | at most 350 uV | 86 | 62 | 122 | schematic | `noise` |
-| Comparator decision time at 0.3 mV | | 2.02 ns | 3.17 ns | 1.42 ns | schematic | `comparator` |
-| Comparator common-mode kick on the top plates | at most 100 mV | 18.2 | 12.5 | 32.1 | schematic | `comparator` |
+| Trim range | at least 30 mV | 39.4 | 31.9 | 47.6 | schematic | `trimdac` |
+| Trim step and its DNL | | 625, 26 uV | 506, 24 uV | 756, 33 uV | schematic | `trimdac` |
+| Comparator noise, estimated from .noise | at most 350 uV | 102 | 68 | 145 | schematic | `noise` |
+| Clock to comp, 10 uV past the trip point | at most 2.4 ns | 1.08 ns | 1.63 ns | 0.79 ns | schematic | `comparator` |
+| Comparator decision time at 0.3 mV | | 1.04 ns | 1.47 ns | 0.78 ns | schematic | `comparator` |
+| Comparator common-mode kick on the top plates | at most 100 mV | 18.6 | 11.4 | 34.9 | schematic | `comparator` |
 | Buffer phase margins (900, 600, 300 mV) | at least 60 deg | 90.9, 90.8, 91.8 | 91.0, 91.0, 91.7 | 90.8, 90.6, 92.0 | extracted core | `stability` |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL with the model | `logic` |
 | Routed controller: violations, worst setup and hold slack of the slow and fast libraries | 0, at least 0, at least 0 | 0, +0.017 ns, +0.149 ns | | | routed controller | `flow` |
 
 The whole ADC with the synthesised controller on the kit's transistor
-cells (`adc_gates`) reads 4.4 LSB of code error at tt in this run. That
+cells (`adc_gates`) reads 3.2 LSB of code error at tt in this run. That
 bench runs at trtol 7, where ngspice steps over the comparator's
 regeneration and misreads decisions, so the figure is the bench's and not
 the circuit's (the RTL controller's benches above hold the same analog
@@ -151,11 +159,7 @@ core). It stands open in `signoff/pending`.
 ## Curves
 
 The curves are drawn by `make plots` from the run folders of the
-clean-clone CI run of commit c8a6585, which held the earlier trim bank and
-controller (gnuplot was not on the machine of the later run, so they were not
-redrawn). The spectrum and ripple figures of that run lie within a few
-percent of the table above, and its trim search still takes five clocks a
-bit. The
+clean-clone CI run of commit 8a2441f, the run of the table above. The
 model's output spectrum at its worst run, 4096 conversions of a 3.979 MHz
 tone at -1 dBFS:
 
