@@ -88,9 +88,10 @@ proc flow::violations {drc_report route_log} {
 }
 
 # One corner's timing as the session below writes it: "setup_slack_ns = X",
-# "hold_slack_ns = X", the comp path plus setup, a "load NET FARADS" line for each analog port and for
+# "hold_slack_ns = X", a "load NET FARADS" line for each analog port and for
 # comp, a "comp_pin CELL PIN OUTPUTS" line for each cell input on comp, the
-# worst setup slack from comp, comp's max input delay and the clock period.
+# worst setup slack from comp, comp's max input delay, the longest comp path
+# plus setup and the clock period.
 proc flow::read_timing {path} {
     variable number
     set timing [dict create loads {} comp_pins {}]
@@ -445,8 +446,8 @@ proc flow::run {root} {
     puts [format "hold_slack_ns = %.4f" [dict get $worst hold]]
     puts [format "comp_delay_limit_ns = %.4f" [dict get $window limit]]
     puts [format "t_comp_ns = %.4f" [dict get $window t_comp]]
-    foreach corner {tt ss_cold ff_hot} {
-        puts [format "t_comp_%s_ns = %.4f" $corner [dict get $windows $corner t_comp]]
+    dict for {corner window} $windows {
+        puts [format "t_comp_%s_ns = %.4f" $corner [dict get $window t_comp]]
     }
 }
 
