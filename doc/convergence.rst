@@ -244,8 +244,31 @@ Figure                 Own          Tighter      Allowed     Result
 ``min_input_uv``       8.94         10.56        28.4        converged
 ``hysteresis_uv``      1.63         1.63         11.5        converged
 ``decision_ns``        1.467        1.480        5%          converged
-``move_small_ns``      1.628        1.690        5%          converged
+``move_small_ns``      1.628        1.690        0.077       converged
 =====================  ===========  ===========  ==========  ==============
+
+``move_small_ns`` is held by the row ``comparator_speed`` (at most 2.4 ns),
+so a tenth of its margin applies.
+
+The ripple bench was rerun at ff_hot, where ``dac_settling`` has the least
+margin, with ``make converge``'s script (``tclsh scripts/converge.tcl
+build/converge_ff ff_hot 2 ripple``): its own settings, then a 0.5 ns cap,
+reltol 2.5e-4 and trtol 0.5, both nominal with the extracted reference core.
+
+=====================  ===========  ===========  ==========  ==============
+Figure                 Own          Tighter      Allowed     Result
+=====================  ===========  ===========  ==========  ==============
+``ripple_uv``          201.5        200.6        38.5        converged
+``ripple_worst_uv``    502.2        468.9        8.4         moved
+``top_error_lsb``      0.0841       0.0748       0.0016      moved
+=====================  ===========  ===========  ==========  ==============
+
+Both moved figures fall with the tighter settings, so the bench's own
+settings overstate them. The bench is not
+converged at ff_hot, and stands in ``signoff/pending``
+(``ripple_converge``). No such run was made with the comparator before
+this one at ff_hot, so whether the step or the comparator brought the move
+is not known.
 
 Choices of method and step
 --------------------------
