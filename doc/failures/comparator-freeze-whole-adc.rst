@@ -50,7 +50,9 @@ The comparator of the last landing is back, with its known gap: it decides
 and it has no freeze. Before the freeze comparator returns, the ripple
 bench's third run must shift every line but the DAC's with the clock, and
 the agreement miss must be explained, for example by a sampler deck that
-holds the comparator's input on the top plates.
+holds the comparator's input on the top plates. The third run has since
+taken sample, top_short and comp_en as late as its clock (failure note
+"Comparator with a floating biased tail in the ripple bench").
 
 With the comparator taken back, the clean-clone CI run of commit a8d8c2f read
 ``agreement.code_diff_lsb`` 2, 1 and 1 at tt, ss_cold and ff_hot (1 at every
