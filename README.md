@@ -30,8 +30,10 @@ the long records such as the SNDR. The datasheet is `doc/datasheet.md`.
 
 The figures below were made by `make test` (through `.ci/run`, with an
 empty HOME) on a clean clone of commit 8a2441f, which ran `signoff run` on
-`signoff/sar.toml` and `signoff/refbuf.toml` side by side. The later
-commits change only the documents and the pending list. The reference
+`signoff/sar.toml` and `signoff/refbuf.toml` side by side. A second such
+run, of commit 6fdf289, gave exactly the same figures. The commits between
+the two change the documents, the pending list and the flow script's
+printing only, and the later ones the documents and the pending list. The reference
 ripple, settling and stability rows run on the extracted reference core
 (capacitance only) with the schematic DAC and comparator. The whole-ADC
 benches (`adc`, `adc_gates`, `agreement`) also hold the extracted reference
@@ -156,30 +158,32 @@ time allowance, and stands open in `signoff/pending`.
 
 ### Bench cost
 
-Wall minutes a run, from the file times of the same CI run, with the 8 cores
-loaded near 8 throughout and nothing else running.
+Wall minutes a run, from the file times of the two clean-clone CI runs
+(8a2441f, then 6fdf289), with the 8 cores loaded near 8 throughout and
+nothing else running. The two runs gave the same figures from the same
+decks, so the spread between them is the machine's own.
 
-| Bench | Runs | Minutes a run |
-|---|---|---|
-| adc | 3 | 31 to 33 |
-| adc_gates | 1 | 30 |
-| ripple (extracted core) | 3 | 15 to 16 |
-| agreement | 3 | 14 to 15 |
-| flow | 1 | 3.5 |
-| trimdac | 3 | 2.4 to 2.5 |
-| comparator | 3 | 0.5 to 0.6 |
-| trim | 63 | 0.46 on average, at most 0.59 |
-| model | 13 | 0.4 to 0.5 |
-| noise, stability, logic | 3, 3, 1 | under 0.2 |
-| faults (three) | 3 | 0.9 in all |
-| `signoff/refbuf.toml`, whole run | 1 | under 1 |
+| Bench | Runs | Minutes a run, 8a2441f | Minutes a run, 6fdf289 |
+|---|---|---|---|
+| adc | 3 | 31 to 33 | 16 to 17 |
+| adc_gates | 1 | 30 | 20 |
+| ripple (extracted core) | 3 | 15 to 16 | 7 |
+| agreement | 3 | 14 to 15 | 8 |
+| flow | 1 | 3.5 | 2.7 |
+| trimdac | 3 | 2.4 to 2.5 | 1.9 to 2.0 |
+| comparator | 3 | 0.5 to 0.6 | 0.5 |
+| trim | 63 | 0.46 on average, at most 0.59 | at most 0.37 |
+| model | 13 | 0.4 to 0.5 | 0.3 to 0.4 |
+| noise, stability, logic | 3, 3, 1 | under 0.2 | under 0.1 |
+| faults (three) | 3 | 0.9 in all | 0.7 in all |
+| `signoff/refbuf.toml`, whole run | 1 | under 1 | under 1 |
 
-The whole `.ci/run` took 36 minutes (2,147 s) of wall time, against 62
-minutes at the last landing. Every bench that holds the comparator ran
-faster with the present one, the whole-ADC runs by about 40%, on a machine
-loaded alike; the runs were not profiled for the cause. That is inside the 45-minute
-bound and still over the 30-minute aim, and the costs stand in
-`signoff/pending`.
+The whole `.ci/run` took 36 minutes (2,147 s) and then 21 minutes
+(1,243 s), against 62 minutes at the last landing. The first is inside the
+45-minute bound and over the 30-minute aim, and the second inside both.
+Since the same tree ran at such different speeds, these times do not show
+how much of the gain since the last landing comes from the tree. The costs
+stand in `signoff/pending`.
 
 ## Getting started
 
@@ -195,8 +199,8 @@ make        # netlists, controller views, the drawn reference core, and one typi
 make test   # everything from source, the measurement tests, signoff on both configurations side by side, the pending list
 ```
 
-`make test` (through `.ci/run`) was run on a fresh clone of commit 8a2441f
-with an empty HOME and gave the results above. `make` was last run on its
+`make test` (through `.ci/run`) was run on fresh clones of commits 8a2441f
+and 6fdf289 with an empty HOME and gave the results above. `make` was last run on its
 own on a fresh clone of commit c8a6585, where it took 60 minutes, most of it
 the typical whole-ADC run; its `adc` run is the one that `make test` also
 makes.
