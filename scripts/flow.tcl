@@ -446,8 +446,8 @@ proc flow::run {root} {
     puts [format "hold_slack_ns = %.4f" [dict get $worst hold]]
     puts [format "comp_delay_limit_ns = %.4f" [dict get $window limit]]
     puts [format "t_comp_ns = %.4f" [dict get $window t_comp]]
-    dict for {corner window} $windows {
-        puts [format "t_comp_%s_ns = %.4f" $corner [dict get $window t_comp]]
+    dict for {corner adc_window} $windows {
+        puts [format "t_comp_%s_ns = %.4f" $corner [dict get $adc_window t_comp]]
     }
 }
 
