@@ -1,10 +1,12 @@
-guelder-sar reference ripple: a fixed SAR sequence, against references held at each sampling instant
+guelder-sar reference ripple: a fixed SAR sequence, against references held at their settled values
 
 .param tper=7.8125n
 .include $ROOT/build/benches/ripple_stimulus.spice
 .csparam tper={tper}
 .csparam first_clock={first_clock}
 .csparam conversions={conversions}
+.csparam pair_first={pair_first}
+.csparam worst={worst}
 .csparam half={vdd/2}
 
 * The long-settled run moves the clock and the controls that follow it later
@@ -39,8 +41,9 @@ rinn inn_src vinn 100
 
 xref vdd vss ref900 ref600 ref300 vrefp_buf vcm_buf vrefn_buf refbuf
 
-* The second run swaps the buffers for sources held at the first run's
-* values at each sampling instant.
+* The second and third runs swap the buffers for sources held at the
+* references' settled values, so that what the buffers carry from one
+* conversion into the next counts in the first run's error.
 rbuf_p vrefp_buf vrefp 1m
 rbuf_c vcm_buf vcm 1m
 rbuf_n vrefn_buf vrefn 1m
@@ -150,28 +153,38 @@ option reltol=$&rel_tol trtol=$&tr_tol
 run
 let top_wave = v(topn) - v(topp)
 
-* references at each sampling instant
-let held_p = vector(conversions)
-let held_c = vector(conversions)
-let held_n = vector(conversions)
+* The settled references: their values at the first conversion's sampling
+* instant, before any DAC line has moved. The second run holds them there.
+let t_settled = 1.05e-9 + (first_clock + 5.5)*tper + 0.3e-9
+meas tran settled_p find v(vrefp) at=$&t_settled
+meas tran settled_c find v(vcm) at=$&t_settled
+meas tran settled_n find v(vrefn) at=$&t_settled
+
+* How far vrefp - vrefn has moved at each sampling instant, and between the
+* last two conversions of the warm-up's code before the measured pair
 let j = 0
 while j < conversions
   let t = 1.05e-9 + (first_clock + 16*j + 5.5)*tper + 0.3e-9
-  meas tran value find v(vrefp) at=$&t
-  let held_p[j] = value
-  meas tran value find v(vcm) at=$&t
-  let held_c[j] = value
-  meas tran value find v(vrefn) at=$&t
-  let held_n[j] = value
+  meas tran value_p find v(vrefp) at=$&t
+  meas tran value_n find v(vrefn) at=$&t
+  let drift_uv = ((value_p - value_n) - (settled_p - settled_n))*1e6
+  echo "reference_drift $&j $&drift_uv"
+  if j eq pair_first - 2
+    let earlier_uv = drift_uv
+  end
+  if j eq pair_first
+    let warmup_move_uv = abs(drift_uv - earlier_uv)
+  end
   let j = j + 1
 end
+print warmup_move_uv
 
-* top-plate difference at the decisions of conversions 2 and 3 (the
-* mid-scale pair) and of 5 (code 160 after code 0)
+* top-plate difference at the decisions of the mid-scale pair and of the
+* conversion at code 160 after code 0
 let pairs = vector(3)
-let pairs[0] = 2
-let pairs[1] = 3
-let pairs[2] = 5
+let pairs[0] = pair_first
+let pairs[1] = pair_first + 1
+let pairs[2] = worst
 let first = vector(30)
 let m = 0
 while m < 3
@@ -187,44 +200,17 @@ while m < 3
 end
 
 
-* second run, references held
+* second run, references held at their settled values
 alter rbuf_p = 1g
 alter rbuf_c = 1g
 alter rbuf_n = 1g
 alter rhold_p = 1m
 alter rhold_c = 1m
 alter rhold_n = 1m
-let t_move1 = 1.05e-9 + (first_clock + 16*1 - 0.5)*tper
-let t_step1 = t_move1 + 1e-9
-let t_move2 = 1.05e-9 + (first_clock + 16*2 - 0.5)*tper
-let t_step2 = t_move2 + 1e-9
-let t_move3 = 1.05e-9 + (first_clock + 16*3 - 0.5)*tper
-let t_step3 = t_move3 + 1e-9
-let t_move4 = 1.05e-9 + (first_clock + 16*4 - 0.5)*tper
-let t_step4 = t_move4 + 1e-9
-let t_move5 = 1.05e-9 + (first_clock + 16*5 - 0.5)*tper
-let t_step5 = t_move5 + 1e-9
-let held_p0 = held_p[0]
-let held_p1 = held_p[1]
-let held_p2 = held_p[2]
-let held_p3 = held_p[3]
-let held_p4 = held_p[4]
-let held_p5 = held_p[5]
-alter @vhold_p[pwl] = [ 0 $&held_p0 $&t_move1 $&held_p0 $&t_step1 $&held_p1 $&t_move2 $&held_p1 $&t_step2 $&held_p2 $&t_move3 $&held_p2 $&t_step3 $&held_p3 $&t_move4 $&held_p3 $&t_step4 $&held_p4 $&t_move5 $&held_p4 $&t_step5 $&held_p5 ]
-let held_c0 = held_c[0]
-let held_c1 = held_c[1]
-let held_c2 = held_c[2]
-let held_c3 = held_c[3]
-let held_c4 = held_c[4]
-let held_c5 = held_c[5]
-alter @vhold_c[pwl] = [ 0 $&held_c0 $&t_move1 $&held_c0 $&t_step1 $&held_c1 $&t_move2 $&held_c1 $&t_step2 $&held_c2 $&t_move3 $&held_c2 $&t_step3 $&held_c3 $&t_move4 $&held_c3 $&t_step4 $&held_c4 $&t_move5 $&held_c4 $&t_step5 $&held_c5 ]
-let held_n0 = held_n[0]
-let held_n1 = held_n[1]
-let held_n2 = held_n[2]
-let held_n3 = held_n[3]
-let held_n4 = held_n[4]
-let held_n5 = held_n[5]
-alter @vhold_n[pwl] = [ 0 $&held_n0 $&t_move1 $&held_n0 $&t_step1 $&held_n1 $&t_move2 $&held_n1 $&t_step2 $&held_n2 $&t_move3 $&held_n2 $&t_step3 $&held_n3 $&t_move4 $&held_n3 $&t_step4 $&held_n4 $&t_move5 $&held_n4 $&t_step5 $&held_n5 ]
+let t_hold = (first_clock + 16*conversions + 2)*tper
+alter @vhold_p[pwl] = [ 0 $&settled_p $&t_hold $&settled_p ]
+alter @vhold_c[pwl] = [ 0 $&settled_c $&t_hold $&settled_c ]
+alter @vhold_n[pwl] = [ 0 $&settled_n $&t_hold $&settled_n ]
 let t_end = (first_clock + 16*conversions + 1)*tper
 tran 20p $&t_end 0 $&step_cap
 let top_wave = v(topn) - v(topp)
@@ -275,8 +261,8 @@ while m < 3
   let m = m + 1
 end
 
-* a top-plate LSB from C7's step in conversion 3 (code 512), which is 256 LSB
-let start = tran1.first_clock + 16*3
+* a top-plate LSB from C7's step in the pair's code 512, which is 256 LSB
+let start = tran1.first_clock + 16*tran1.pairs[1]
 let t_first = 1.05e-9 + (start + 6)*tran1.tper
 let t_second = 1.05e-9 + (start + 7)*tran1.tper
 meas tran v_first find top_wave at=$&t_first

@@ -10,9 +10,16 @@ if {$folder eq ""} {
 }
 file mkdir $folder
 
-# warm-up about mid scale, the measured mid-scale pair, then code 0 before
-# the upper side of the 159/160 transition
-set codes {512 511 511 512 0 160}
+# Warm-up about mid scale, as the ADC converts continuously, until the
+# references stop moving from one conversion to the next; then the measured
+# mid-scale pair, 0111111111 and 1000000000, then code 0 before the upper side
+# of the 159/160 transition.
+set warmup 6
+set codes {}
+for {set k 0} {$k < $warmup / 2} {incr k} { lappend codes 511 512 }
+lappend codes 511 512 0 160
+set pair_first $warmup
+set worst [expr {$warmup + 3}]
 set first_clock 4
 set period 7.8125e-9
 set lsb [expr {1.2 / 1024}]
@@ -99,7 +106,7 @@ for {set k 1} {$k < [llength $codes]} {incr k} {
 
 set fh [open [file join $folder ripple_stimulus.spice] w]
 puts $fh "* ripple bench stimulus, written by scripts/ripple_stimulus.tcl"
-puts $fh ".param first_clock=$first_clock conversions=[llength $codes]"
+puts $fh ".param first_clock=$first_clock conversions=[llength $codes] pair_first=$pair_first worst=$worst"
 puts $fh "vinp inp_src 0 pwl([join [lmap value $points_p {format %.6e $value}]])"
 puts $fh "vinn inn_src 0 pwl([join [lmap value $points_n {format %.6e $value}]])"
 close $fh
