@@ -38,21 +38,21 @@ C {lab_pin.sym} 880 200 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 920 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 920 200 0 0 {name=l20 lab=vss}
 T {5 uA into the pbias diode} 960 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M2 L=1 W=7.5 nf=3 mult=1 ad=1.45 as=1.45 pd=11.16 ps=11.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M2 L=1 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l21 lab=pbias_vcm}
 C {lab_pin.sym} 1780 200 0 0 {name=l22 lab=nbias}
 C {lab_pin.sym} 1820 230 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1820 200 0 0 {name=l24 lab=vss}
-T {15 uA into the pbias_vcm diode} 1860 190 0 0 0.2 0.2 {}
+T {5 uA into the pbias_vcm diode} 1860 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M3 L=1 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -70 0 0 {name=l25 lab=pbias}
 C {lab_pin.sym} 880 -100 0 0 {name=l26 lab=pbias}
 C {lab_pin.sym} 920 -130 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 920 -100 0 0 {name=l28 lab=vdd}
-T {diode for the 400 uA tail, 1 finger against 82} 960 -110 0 0 0.2 0.2 {}
+T {diode for the 530 uA tail, 1 finger against 116} 960 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=M4 L=1 W=20 nf=8 mult=1 ad=2.9 as=3.625 pd=22.32 ps=27.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -70 0 0 {name=l29 lab=pbias_vcm}
 C {lab_pin.sym} 1780 -100 0 0 {name=l30 lab=pbias_vcm}
 C {lab_pin.sym} 1820 -130 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1820 -100 0 0 {name=l32 lab=vdd}
-T {diode for the 150 uA tail, 8 fingers against 82} 1860 -110 0 0 0.2 0.2 {}
+T {diode for the 60 uA vcm tail, 8 fingers against 116} 1860 -110 0 0 0.2 0.2 {}

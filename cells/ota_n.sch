@@ -10,33 +10,33 @@ C {ipin.sym} -400 -360 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=out}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=nbias}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M3 L=1 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M3 L=1 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 0 {name=l1 lab=mirror}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=mirror}
 C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-T {mirror diode, Vsg 0.88 V close to the output Vsd of 0.9 V for low offset, L=1 for ro} 60 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=M4 L=1 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror diode, Vsg 0.84 V close to the output Vsd of 0.9 V for low offset, L=1 for ro} 60 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=M4 L=1 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -170 0 0 {name=l5 lab=out}
 C {lab_pin.sym} 880 -200 0 0 {name=l6 lab=mirror}
 C {lab_pin.sym} 920 -230 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 920 -200 0 0 {name=l8 lab=vdd}
 T {mirror output, Vsd 0.81 V at ss_cold} 960 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.5 W=200 nf=8 mult=1 ad=29 as=36.25 pd=202.32 ps=252.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.5 W=1600 nf=64 mult=1 ad=232 as=239.25 pd=1618.56 ps=1669.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=mirror}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
-T {LVT pair at 1 uA/um, gm 4 mS at 200 uA, tail node 0.28 V at ss_cold} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M2 L=0.5 W=200 nf=8 mult=1 ad=29 as=36.25 pd=202.32 ps=252.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {LVT pair at 0.2 uA/um, near weak inversion, gm 8 mS at 335 uA, tail node 0.33 V at ss_cold} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M2 L=0.5 W=1600 nf=64 mult=1 ad=232 as=239.25 pd=1618.56 ps=1669.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
 T {as M1} 960 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 200 0 0 {name=M5 L=1 W=210 nf=84 mult=1 ad=30.45 as=31.175 pd=234.36 ps=239.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 450 200 0 0 {name=M5 L=1 W=340 nf=136 mult=1 ad=49.3 as=50.025 pd=379.44 ps=385.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 170 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 430 200 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 470 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 470 200 0 0 {name=l20 lab=vss}
-T {tail 400 uA, 84 fingers against the 4-finger diode, 5% extra for the lower Vds} 510 190 0 0 0.2 0.2 {}
+T {tail 670 uA, 136 fingers against the 4-finger diode} 510 190 0 0 0.2 0.2 {}

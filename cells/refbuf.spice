@@ -7,15 +7,18 @@ xbias vdd vss nbias pbias pbias_vcm bias
 
 * unity-gain buffers
 * Both ota_p copies are the same cell. The bias cell gives the vcm copy its own
-* gate voltage (pbias_vcm), so its tail runs at 150 uA instead of 400 uA.
+* gate voltage (pbias_vcm), so its tail runs at 60 uA instead of 530 uA. vcm
+* moves both top plates alike, so its buffer gets the least current.
 x900 vdd vss ref900 vrefp vrefp nbias ota_n
 x600 vdd vss ref600 vcm vcm pbias_vcm ota_p
 x300 vdd vss ref300 vrefn vrefn pbias ota_p
 
-* decaps, 367, 51 and 367 pF, dominant pole of each loop; the outer two hold
-* the worst-code ripple at ff_hot 15% inside LSB/2
-xdecap900 vrefp vss decap m=100
+* decaps, 477, 51 and 477 pF, dominant pole of each loop
+* Under continuous conversion the outer two references settle away from
+* their idle values by the average DAC current times 1/gm of the pair, so
+* the pairs' gm, not the decaps, sets most of the ripple.
+xdecap900 vrefp vss decap m=130
 xdecap600 vcm vss decap m=14
-xdecap300 vrefn vss decap m=100
+xdecap300 vrefn vss decap m=130
 
 .ends refbuf
