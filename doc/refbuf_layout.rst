@@ -24,12 +24,18 @@ bias (the res_high_po string and the diode devices) sits west of the 600 mV
 array, between the two large arrays and away from the DAC, and its three gate
 lines run east in M2 below the middle row.
 
-The core is 577 x 583 um, 0.336 mm2 by the LVS figure ``refbuf.area_um2``.
+The core is 705 x 583 um, 0.411 mm2 by the LVS figure ``refbuf.area_um2``.
 The plan estimated 0.19 mm2. Most of the difference is the outer two arrays,
-which grew from 82 to 100 units each to hold the worst-code ripple at ff_hot
-inside its margin (see the failure note "Worst-case ripple at ff_hot"). The
-rest is the OTA column (about 90 um wide, mostly empty beside the OTAs) and
-the middle row, whose 14 units leave room west of them for the bias.
+which grew from 82 units each, first to 100 to hold the worst-code ripple at
+ff_hot inside its margin (see the failure note "Worst-case ripple at
+ff_hot"), and then to 130 when the buffers were resized for larger tails and
+wider pairs. They grew westward by four columns, so the rows, the middle row
+and the OTA column kept their places. The rest is the OTA column (about 90 um
+wide) and the middle row, whose 14 units leave room west of them for the
+bias. The three OTAs now fill most of the column's height: the 300 mV one
+from y = 5 to 168 um, the 600 mV one from 240 to 403 um and the 900 mV one
+from 420 to 517 um. The pbias_vcm and nbias lines enter the column in the
+gaps between them.
 
 .. list-table::
    :header-rows: 1
@@ -69,17 +75,17 @@ the nearest cap2m (cap2m.11 asks for 1.34 um).
      - Array
      - Capacitance (schematic, tt)
    * - vrefp (900 mV)
-     - 100
-     - 15 x 7, five units of the west column empty
-     - 367 pF
+     - 130
+     - 19 x 7, three units of the west column empty
+     - 477 pF
    * - vcm (600 mV)
      - 14
      - 7 x 2
      - 51 pF
    * - vrefn (300 mV)
-     - 100
-     - 15 x 7, five units of the west column empty
-     - 367 pF
+     - 130
+     - 19 x 7, three units of the west column empty
+     - 477 pF
 
 OTAs and bias
 -------------
@@ -100,30 +106,30 @@ LU.3).
      - W / L (um)
      - Drawn as
    * - ota_p pair, each side
-     - 1000 / 1
-     - 40 fingers of 25 um in two strips, ABBA
+     - 2000 / 1
+     - 80 fingers of 25 um in four strips, ABBA
    * - ota_p mirror, each side
-     - 200 / 1
-     - 8 fingers of 25 um, ABBA
+     - 400 / 1
+     - 16 fingers of 25 um, ABBA
    * - ota_p tail
-     - 205 / 1
-     - 82 fingers of 2.5 um in two strips
+     - 290 / 1
+     - 116 fingers of 2.5 um in three strips
    * - ota_n pair, each side
-     - 200 / 0.5
-     - 8 fingers of 25 um, ABBA
+     - 1600 / 0.5
+     - 64 fingers of 25 um in two strips, ABBA
    * - ota_n mirror, each side
-     - 40 / 1
-     - 4 fingers of 10 um, ABBA
+     - 80 / 1
+     - 8 fingers of 10 um, ABBA
    * - ota_n tail
-     - 210 / 1
-     - 84 fingers of 2.5 um in four strips
+     - 340 / 1
+     - 136 fingers of 2.5 um in four strips
    * - bias diodes and sinks
      - as the schematic
      - 2.5 um fingers, one strip each
 
 The tails keep the 2.5 um fingers of the bias diodes, because wider fingers
 move the mirror ratio (see the failure note "Tail finger width in the drawn
-core"). The tails therefore hold half of the extracted devices.
+core"). The tails therefore hold 368 of the 964 extracted MOS devices.
 
 Reference route
 ---------------
@@ -141,10 +147,10 @@ is counted here by hand in squares of M4 (56 mOhm a square at its maximum,
      - Total
      - Resistance
    * - vrefp, vrefn
-     - 482 / 226 um = 2.1 sq, plus 0.8 sq spreading into the strap
+     - 610 / 226 um = 2.7 sq, plus 0.8 sq spreading into the strap
      - 4.5 sq
-     - 7.4 sq
-     - 0.41 Ohm
+     - 8.0 sq
+     - 0.45 Ohm
    * - vcm
      - 226 / 66 um = 3.4 sq, plus 0.4 sq spreading
      - 4.5 sq
@@ -167,20 +173,21 @@ Magic extracts one device a gate stripe.
    * - Device
      - Extracted
    * - nfet_01v8
-     - 104
+     - 154
    * - nfet_01v8_lvt
-     - 54
+     - 200
    * - pfet_01v8
-     - 184
+     - 256
    * - pfet_01v8_lvt
-     - 178
+     - 354
    * - cap_mim_m3_1, cap_mim_m3_2
-     - 214 each
+     - 274 each
    * - res_high_po_0p69
      - 4
 
-Of the 520 MOS devices, 39 are dummies, which LVS drops and the extracted
-netlist keeps (they carry no current).
+Of the 964 MOS devices, 53 are dummies, which LVS drops and the extracted
+netlist keeps (they carry no current). Every bench that holds the extracted
+core simulates all of them.
 
 Verification
 ------------
@@ -196,14 +203,38 @@ netlist. The run that produced the figures below passed every check.
    * - DRC (the kit's KLayout deck and Magic's full rules)
      - no violation
    * - LVS (Magic and netgen)
-     - 452 devices and 8 ports match, after parallel devices merge
+     - 572 devices and 8 ports match, after parallel devices merge
    * - Extraction
-     - capacitance only, 39.8 pF of wiring capacitance in all
+     - capacitance only, 51.4 pF of wiring capacitance in all
    * - stability_900, stability_600, stability_300
-     - phase margins of at least 90.8, 90.6 and 91.7 deg over tt, ss_cold
+     - phase margins of at least 90.5, 89.7 and 91.7 deg over tt, ss_cold
        and ff_hot (limit 60)
    * - Fault ``tests/faults/decap_series.patch``
      - caught by LVS
+
+The phase margins at each corner, in degrees, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 900 mV (ota_n)
+     - 90.6
+     - 90.8
+     - 90.5
+   * - 600 mV (ota_p)
+     - 90.2
+     - 90.5
+     - 89.7
+   * - 300 mV (ota_p)
+     - 91.7
+     - 91.7
+     - 91.9
+
+The schematic gives margins within 0.3 deg of these at tt.
 
 The fault strap lands the 900 mV reference on M5 instead of M4 and cuts that
 array's M5 from vss, which puts capm and cap2m in series through a floating

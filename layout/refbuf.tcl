@@ -328,10 +328,10 @@ set strap_900 428.0
 set strap_600 260.0
 set strap_300 40.0
 
-set array_300 [decap_array -96 0 15 7 {{0 0} {0 1} {0 3} {0 5} {0 6}}]
+set array_300 [decap_array -224 0 19 7 {{0 1} {0 3} {0 5}}]
 set array_600 [decap_array 160 248 7 2 {}]
-set array_900 [decap_array -96 334 15 7 {{0 0} {0 1} {0 3} {0 5} {0 6}}]
-rect metal5 -103 -3 385 559
+set array_900 [decap_array -224 334 19 7 {{0 1} {0 3} {0 5}}]
+rect metal5 -231 -3 385 559
 
 # OTA buses, west to east, 1.6 um apart
 set ota_x 411.0
@@ -346,41 +346,41 @@ proc ota_buses {bias} {
     return $buses
 }
 
-# ota_n: 900 mV. Pair ABBA over 8 finger pairs, mirror ABBA over 4.
-set pair_n {}
-foreach side {A B B A A B B A} {
-    if {$side eq "A"} {lappend pair_n {mirror inp}} else {lappend pair_n {out out}}
+# Finger pairs of two devices interdigitated ABBA, count times over
+proc abba {count a b} {
+    set pairs {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend pairs $a $b $b $a
+    }
+    return $pairs
 }
-set mirror_n {}
-foreach side {A B B A} {
-    if {$side eq "A"} {lappend mirror_n {mirror mirror}} else {lappend mirror_n {out mirror}}
-}
+
 # The tails keep the 2.5 um fingers of the bias diodes, because the
 # mirror ratio moves with finger width (37% for pfet_01v8 at 34 um).
 proc tail_pairs {count bias} {
     return [lrepeat $count [list tail $bias]]
 }
+
+# ota_n: 900 mV. Pair in two strips, each ABBA over 32 finger pairs,
+# mirror ABBA over 8, tail of 136 fingers in four strips.
+set pair_n [abba 8 {mirror inp} {out out}]
+set mirror_n [abba 2 {mirror mirror} {out mirror}]
 set rows_n [list \
     [list p [list \
-        [list tail1 sky130_fd_pr__nfet_01v8 2.5 1 vss [tail_pairs 11 nbias]] \
-        [list tail2 sky130_fd_pr__nfet_01v8 2.5 1 vss [tail_pairs 11 nbias]] \
-        [list tail3 sky130_fd_pr__nfet_01v8 2.5 1 vss [tail_pairs 10 nbias]] \
-        [list tail4 sky130_fd_pr__nfet_01v8 2.5 1 vss [tail_pairs 10 nbias]] \
-        [list pair sky130_fd_pr__nfet_01v8_lvt 25 0.5 tail $pair_n]]] \
+        [list tail1 sky130_fd_pr__nfet_01v8 2.5 1 vss [tail_pairs 17 nbias]] \
+        [list tail2 sky130_fd_pr__nfet_01v8 2.5 1 vss [tail_pairs 17 nbias]] \
+        [list tail3 sky130_fd_pr__nfet_01v8 2.5 1 vss [tail_pairs 17 nbias]] \
+        [list tail4 sky130_fd_pr__nfet_01v8 2.5 1 vss [tail_pairs 17 nbias]] \
+        [list pair1 sky130_fd_pr__nfet_01v8_lvt 25 0.5 tail $pair_n] \
+        [list pair2 sky130_fd_pr__nfet_01v8_lvt 25 0.5 tail $pair_n]]] \
     [list n [list \
         [list mirror sky130_fd_pr__pfet_01v8_lvt 10 1 vdd $mirror_n]]]]
 
-# ota_p: 600 and 300 mV. Pair in two strips, each ABBA over 20 finger
-# pairs, and the mirror ABBA over 8. Fingers of 25 um keep every
-# diffusion within 15 um of a tap.
-set pair_p {}
-foreach side {A B B A A B B A A B B A A B B A A B B A} {
-    if {$side eq "A"} {lappend pair_p {mirror inp}} else {lappend pair_p {out out}}
-}
-set mirror_p {}
-foreach side {A B B A A B B A} {
-    if {$side eq "A"} {lappend mirror_p {mirror mirror}} else {lappend mirror_p {out mirror}}
-}
+# ota_p: 600 and 300 mV. Pair in four strips, each ABBA over 20 finger
+# pairs, mirror ABBA over 16, tail of 116 fingers in three strips.
+# Fingers of 25 um keep every diffusion within 15 um of a tap.
+set pair_p [abba 5 {mirror inp} {out out}]
+set mirror_p [abba 4 {mirror mirror} {out mirror}]
 proc rows_p {bias} {
     global pair_p mirror_p
     return [list \
@@ -389,8 +389,11 @@ proc rows_p {bias} {
         [list n [list \
             [list pair1 sky130_fd_pr__pfet_01v8_lvt 25 1 tail $pair_p] \
             [list pair2 sky130_fd_pr__pfet_01v8_lvt 25 1 tail $pair_p] \
-            [list tail1 sky130_fd_pr__pfet_01v8 2.5 1 vdd [tail_pairs 21 $bias]] \
-            [list tail2 sky130_fd_pr__pfet_01v8 2.5 1 vdd [tail_pairs 20 $bias]]]]]
+            [list pair3 sky130_fd_pr__pfet_01v8_lvt 25 1 tail $pair_p] \
+            [list pair4 sky130_fd_pr__pfet_01v8_lvt 25 1 tail $pair_p] \
+            [list tail1 sky130_fd_pr__pfet_01v8 2.5 1 vdd [tail_pairs 20 $bias]] \
+            [list tail2 sky130_fd_pr__pfet_01v8 2.5 1 vdd [tail_pairs 19 $bias]] \
+            [list tail3 sky130_fd_pr__pfet_01v8 2.5 1 vdd [tail_pairs 19 $bias]]]]]
 }
 
 # Bias lanes, metal2, from the bias west of the 600 mV array
@@ -416,6 +419,13 @@ set result [block o900_ $ota_x 420 $rows_n $buses_900 [list \
     [list vss 430] [list out [expr {$strap_900 + 1}]] [list out [expr {$strap_900 + 19}]] \
     [list nbias 416]]]
 lassign $result extent_900 spans_900
+
+# blocks apart, with room for the bias lanes between them
+foreach {lower upper} {300 600 600 900} {
+    if {[lindex [set extent_$lower] 3] > [lindex [set extent_$upper] 1] - 5.0} {
+        error "OTA blocks $lower and $upper overlap"
+    }
+}
 
 # Each OTA: vss into its array's M3, vdd up to M5, output into the
 # reference strap, input on an M4 stub to the east edge
@@ -523,7 +533,7 @@ set rows_bias [list \
     [list p [list \
         [list m0 sky130_fd_pr__nfet_01v8 2.5 1 vss {{nbias nbias} {nbias nbias}}] \
         [list m1 sky130_fd_pr__nfet_01v8 2.5 1 vss {{pbias nbias single}}] \
-        [list m2 sky130_fd_pr__nfet_01v8 2.5 1 vss {{pbias_vcm nbias} {pbias_vcm nbias single}}]]] \
+        [list m2 sky130_fd_pr__nfet_01v8 2.5 1 vss {{pbias_vcm nbias single}}]]] \
     [list n [list \
         [list m3 sky130_fd_pr__pfet_01v8 2.5 1 vdd {{pbias pbias single}}] \
         [list m4 sky130_fd_pr__pfet_01v8 2.5 1 vdd [lrepeat 4 {pbias_vcm pbias_vcm}]]]]]
@@ -544,11 +554,11 @@ rect metal3 [expr {$bias_right - 0.4}] 279 153.5 281
 # Supplies: vss on M5 over the arrays, vdd on M5 over the OTA column and
 # along the north edge
 rect metal5 388 -3 $east 580
-rect metal5 -103 563 $east 580
+rect metal5 -231 563 $east 580
 
 # Ports
-label_port vdd metal5 -103 563 $east 580
-label_port vss metal5 -103 -3 -100 200
+label_port vdd metal5 -231 563 $east 580
+label_port vss metal5 -231 -3 -228 200
 label_port vrefp metal4 [expr {$east - 2}] $strap_900 $east [expr {$strap_900 + 20}]
 label_port vcm metal4 [expr {$east - 2}] $strap_600 $east [expr {$strap_600 + 20}]
 label_port vrefn metal4 [expr {$east - 2}] $strap_300 $east [expr {$strap_300 + 20}]
