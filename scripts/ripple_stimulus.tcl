@@ -14,7 +14,7 @@ file mkdir $folder
 # references stop moving from one conversion to the next; then the measured
 # mid-scale pair, 0111111111 and 1000000000, then code 0 before the upper side
 # of the 159/160 transition.
-set warmup 6
+set warmup 10
 set codes {}
 for {set k 0} {$k < $warmup / 2} {incr k} { lappend codes 511 512 }
 lappend codes 511 512 0 160

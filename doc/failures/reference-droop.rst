@@ -1,0 +1,79 @@
+References droop under continuous conversion
+=============================================
+
+The ripple bench used to compare the run with the buffers against a second
+run whose references were held at the first run's values at each
+conversion's own sampling instant. With bottom-plate sampling, vrefp and
+vrefn at the sampling instant do not enter the sampled charge, so whatever
+droop a conversion starts with reaches the top plates in full. That
+comparison subtracted it, and the bench could not see it.
+
+Measured against the references' settled values before the first
+conversion, after six warm-up conversions about mid scale, the same core
+read (commit 00a4221, extracted core):
+
+=================================  =====  =======  ======
+Figure                             tt     ss_cold  ff_hot
+=================================  =====  =======  ======
+ripple_uv, mid-scale pair          507    682      384
+ripple_worst_uv, 160 after 0       720    895      668
+=================================  =====  =======  ======
+
+so ``ref_ripple`` failed at ss_cold and ``ripple_worst`` at every corner.
+
+Cause
+-----
+
+Below its loop's unity gain each buffer's output impedance is 1/gm of its
+input pair, 275 ohm on vrefp and 355 ohm on vrefn at ss_cold. Each
+conversion draws about 265 fC from vrefp and returns about 290 fC into
+vrefn (tt), and at 8 MS/s that is an average of 2.1 and 2.3 uA. Under
+continuous conversion the references therefore settle away from their idle
+values, and at ss_cold vrefp - vrefn stood 1.34 mV low at every sampling
+instant. The first decision after the MSB puts half of the array on that
+difference, which with the top-plate gain of 0.82 gives most of the 682 uV.
+
+The decaps do not set this part. In steady state the droop is the average
+current times 1/gm whatever the decap, and a smaller decap only trades it
+for more ripple within the conversion. To see which sizes mattered, the
+reference currents that the DAC draws in the ideal-reference run were
+replayed into the schematic core alone (a scratch deck, not kept). Its
+figures came within 3% of the ripple bench at all three corners. At
+ss_cold it gave:
+
+==========================================================  ================
+Change from the core above                                  ripple_worst_uv
+==========================================================  ================
+none                                                        891
+outer decaps halved                                         1013
+outer tails doubled, 1.43 mA in the buffers at ss_cold      567
+outer tails doubled, decaps 1.5 times                       525
+10 pF on each reference input                               worse, and slow
+==========================================================  ================
+
+Doubling the tails would have taken power at tt past 3 mW.
+
+Fix
+---
+
+The buffers get more gm for the power that is left, and the vcm buffer
+gives up current, since vcm moves both top plates alike:
+
+======================  ========================  ========================
+Device                  Was                       Now
+======================  ========================  ========================
+ota_n tail              400 uA                    670 uA (tt)
+ota_n pair              200/0.5                   1600/0.5, gm 8.0 mS
+ota_n mirror            40/1                      80/1
+ota_p tail              400 uA, vcm copy 150 uA   530 uA, vcm copy 60 uA
+ota_p pair              1000/1                    2000/1, gm 4.4 mS
+ota_p mirror            200/1                     400/1
+outer decaps            100 units, 367 pF         130 units, 477 pF
+======================  ========================  ========================
+
+The wider mirrors keep each mirror's diode near its output's drain voltage,
+so the buffers' offsets, and with them the full scale, stay where they were
+(1.179 Vpp at ss_cold in the schematic core against 1.178). The buffers draw
+1.30 mA at tt, 0.31 mA more than before. The bench now runs ten warm-up
+conversions. With twelve, vrefp - vrefn moved by 1.8 uV between the last two
+conversions of one code at ss_cold and the figures moved by under 1%.
