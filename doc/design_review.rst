@@ -253,7 +253,7 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
      - Serious
      - The leaves stay listed in both configurations, so the schematic that
        LVS reads defines them.
-     - ``lvs`` in ``signoff/refbuf.toml`` (452 devices and 8 ports match).
+     - ``lvs`` in ``signoff/refbuf.toml`` (572 devices and 8 ports match).
    * - D2
      - The kit's MIM generator puts a contact beside each plate, which breaks
        a 32 um pitch for stacked units.
@@ -267,7 +267,7 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
      - Serious
      - Pairs and mirrors drawn with 25 um fingers. The tails keep 2.5 um
        fingers, since the mirror ratio follows finger width, so the core
-       extracts 520 MOS devices.
+       extracts 964 MOS devices.
      - ``pex`` in ``signoff/refbuf.toml``, and the ripple bench's CPU time
        on the extracted core (in ``signoff/pending``).
    * - D4

@@ -25,17 +25,15 @@ array, between the two large arrays and away from the DAC, and its three gate
 lines run east in M2 below the middle row.
 
 The core is 705 x 583 um, 0.411 mm2 by the LVS figure ``refbuf.area_um2``.
-The plan estimated 0.19 mm2. Most of the difference is the outer two arrays,
-which grew from 82 units each, first to 100 to hold the worst-code ripple at
-ff_hot inside its margin (see the failure note "Worst-case ripple at
-ff_hot"), and then to 130 when the buffers were resized for larger tails and
-wider pairs. They grew westward by four columns, so the rows, the middle row
-and the OTA column kept their places. The rest is the OTA column (about 90 um
-wide) and the middle row, whose 14 units leave room west of them for the
-bias. The three OTAs now fill most of the column's height: the 300 mV one
-from y = 5 to 168 um, the 600 mV one from 240 to 403 um and the 900 mV one
-from 420 to 517 um. The pbias_vcm and nbias lines enter the column in the
-gaps between them.
+The plan estimated 0.19 mm2. Most of the difference is the outer two arrays
+of 130 units each, which hold the worst-code ripple under continuous
+conversion together with the buffers' gm (failure notes "Worst-case ripple
+at ff_hot" and "References droop under continuous conversion"). The rest is
+the OTA column (about 90 um wide) and the middle row, whose 14 units leave
+room west of them for the bias. The three OTAs fill most of the column's
+height: the 300 mV one from y = 5 to 168 um, the 600 mV one from 240 to
+403 um and the 900 mV one from 420 to 517 um. The pbias_vcm and nbias lines
+enter the column in the gaps between them.
 
 .. list-table::
    :header-rows: 1

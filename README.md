@@ -105,10 +105,10 @@ the model's SNDR below 56 dB (`sndr_quick`); and a trim search that keeps
 the trial bit on the wrong decision fails the controller bench.
 
 The drawn core on its own (`signoff/refbuf.toml`) passes DRC (the kit's
-KLayout deck and Magic's rules), LVS (452 devices and 8 ports), extraction
+KLayout deck and Magic's rules), LVS (572 devices and 8 ports), extraction
 and its three stability rows at every corner, and its planted fault (the
 900 mV decap's two MIM layers in series) fails LVS as it must. It measures
-577 x 583 um (0.336 mm2). See `doc/refbuf_layout.rst`.
+705 x 583 um (0.411 mm2). See `doc/refbuf_layout.rst`.
 
 Rows that are not built, and figures that miss a target of the plan, are
 listed with their reasons in `signoff/pending`, which CI prints. The
