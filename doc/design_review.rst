@@ -347,6 +347,13 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
      - Serious
      - A faster comparator, 1.63 ns for 10 uV.
      - ``function`` at ss_cold, ``comparator_speed``.
+   * - B10
+     - ss_cold, against the references' idle values: 682 uV (mid-scale pair)
+       and 895 uV (160 after 0), since 1/gm carries each conversion's droop
+       into the next.
+     - Serious
+     - Outer tails of 670 and 530 uA, wider pairs, 477 pF decaps.
+     - ``ref_ripple``, ``ripple_worst``.
    * - F1
      - An NMOS-input StrongARM at the 0.6 V common mode: at ss_cold the lvt
        pair sits at its threshold and its drains take 1.6 to 2.5 ns to reach

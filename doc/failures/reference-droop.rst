@@ -25,9 +25,10 @@ Cause
 -----
 
 Below its loop's unity gain each buffer's output impedance is 1/gm of its
-input pair, 275 ohm on vrefp and 355 ohm on vrefn at ss_cold. Each
+input pair, 275 ohm on vrefp and 355 ohm on vrefn at ss_cold (small-signal, schematic core). Each
 conversion draws about 265 fC from vrefp and returns about 290 fC into
-vrefn (tt), and at 8 MS/s that is an average of 2.1 and 2.3 uA. Under
+vrefn at tt (a copy of the bench's held-reference run that recorded the
+reference currents), and at 8 MS/s that is an average of 2.1 and 2.3 uA. Under
 continuous conversion the references therefore settle away from their idle
 values, and at ss_cold vrefp - vrefn stood 1.34 mV low at every sampling
 instant. The first decision after the MSB puts half of the array on that
@@ -48,10 +49,12 @@ none                                                        891
 outer decaps halved                                         1013
 outer tails doubled, 1.43 mA in the buffers at ss_cold      567
 outer tails doubled, decaps 1.5 times                       525
-10 pF on each reference input                               worse, and slow
 ==========================================================  ================
 
-Doubling the tails would have taken power at tt past 3 mW.
+Doubling the tails would have taken power at tt past 3 mW. A 7 pF MIM
+capacitor on each reference input, tried on a resized core, raised
+ripple_worst_uv in the replay from 530 to 565 uV, so the inputs were left
+as they are.
 
 Fix
 ---
@@ -72,8 +75,24 @@ outer decaps            100 units, 367 pF         130 units, 477 pF
 ======================  ========================  ========================
 
 The wider mirrors keep each mirror's diode near its output's drain voltage,
-so the buffers' offsets, and with them the full scale, stay where they were
-(1.179 Vpp at ss_cold in the schematic core against 1.178). The buffers draw
-1.30 mA at tt, 0.31 mA more than before. The bench now runs ten warm-up
-conversions. With twelve, vrefp - vrefn moved by 1.8 uV between the last two
-conversions of one code at ss_cold and the figures moved by under 1%.
+so the buffers' offsets, and with them the full scale, stay where they were.
+The bench now runs ten warm-up conversions, after which vrefp - vrefn moves
+by 1 to 3 uV between the last two conversions of one code. With six, it
+still moved by 110 uV at ss_cold, because the resized core takes longer to
+settle from idle, but twelve moved the figures by under 1% (schematic
+core).
+
+The clean-clone CI run of commit b8aadad (extracted core) read:
+
+=================================  =====  =======  ======
+Figure                             tt     ss_cold  ff_hot
+=================================  =====  =======  ======
+ripple_uv, mid-scale pair          305    409      244
+ripple_worst_uv, 160 after 0       442    530      432
+top_error_lsb                      0.012  0.032    0.083
+adc fs_vpp                         1.187  1.179    1.196
+stability idd_ua, core current     1320   1051     1660
+=================================  =====  =======  ======
+
+Power at tt rose from 2.31 to 2.90 mW, 3% under its limit, so more gm can
+only come from elsewhere in the power budget.

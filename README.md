@@ -29,11 +29,9 @@ the long records such as the SNDR. The datasheet is `doc/datasheet.md`.
 ## Results
 
 The figures below were made by `make test` (through `.ci/run`, with an
-empty HOME) on a clean clone of commit 8a2441f, which ran `signoff run` on
-`signoff/sar.toml` and `signoff/refbuf.toml` side by side. A second such
-run, of commit 6fdf289, gave exactly the same figures. The commits between
-the two change the documents, the pending list and the flow script's
-printing only, and the later ones the documents and the pending list. The reference
+empty HOME) on a clean clone of commit b8aadad, which ran `signoff run` on
+`signoff/sar.toml` and `signoff/refbuf.toml` side by side. The commits
+after it change the documents, the curves and the pending list only. The reference
 ripple, settling and stability rows run on the extracted reference core
 (capacitance only) with the schematic DAC and comparator. The whole-ADC
 benches (`adc`, `adc_gates`, `agreement`) also hold the extracted reference
@@ -48,15 +46,15 @@ Offsets are the worst of 20 fixed-seed mismatch samples at each corner.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
-| sndr, sndr_stretch | model.sndr_db, 3.979 MHz at -1 dBFS, worst of 4 samples | at least 56 dB (58 stretch) | 59.65 | 59.61 | 58.86 | model |
+| sndr, sndr_stretch | model.sndr_db, 3.979 MHz at -1 dBFS, worst of 4 samples | at least 56 dB (58 stretch) | 59.72 | 59.77 | 58.77 | model |
 | model_agreement | agreement.code_diff_lsb, 8 samples of a sine | at most 2 LSB | 1 | 2 | 1 | model against schematic with the extracted core |
-| function_tt, function | adc.code_error_lsb, after a best-fit gain and offset | at most 2 LSB | 0.87 | 1.26 | 0.43 | schematic with the extracted core |
-| | adc.fs_vpp, full scale from the fit | | 1.186 V | 1.178 V | 1.192 V | schematic with the extracted core |
-| function_gates (project) | adc_gates.code_error_lsb, synthesised controller on transistors | at most 2 LSB | 3.20 (not converged, open) | | | schematic with the extracted core |
-| power | adc_gates.power_mw | at most 3 mW | 2.31 | | | schematic with the extracted core |
-| ref_ripple | ripple.ripple_uv, mid-scale pair | at most 586 uV | 155 | 131 | 202 | extracted core |
-| ripple_worst (project) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 377 | 310 | 502 | extracted core |
-| dac_settling (project) | ripple.top_error_lsb, against DAC edges 2 ns earlier | at most 0.1 LSB | 0.013 | 0.033 | 0.084 | extracted core |
+| function_tt, function | adc.code_error_lsb, after a best-fit gain and offset | at most 2 LSB | 0.56 | 0.95 | 0.44 | schematic with the extracted core |
+| | adc.fs_vpp, full scale from the fit | | 1.187 V | 1.179 V | 1.196 V | schematic with the extracted core |
+| function_gates (project) | adc_gates.code_error_lsb, synthesised controller on transistors | at most 2 LSB | 3.04 (not converged, open) | | | schematic with the extracted core |
+| power | adc_gates.power_mw | at most 3 mW | 2.90 | | | schematic with the extracted core |
+| ref_ripple | ripple.ripple_uv, mid-scale pair | at most 586 uV | 305 | 409 | 244 | extracted core |
+| ripple_worst (project) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 442 | 530 | 432 | extracted core |
+| dac_settling (project) | ripple.top_error_lsb, against DAC edges 2 ns earlier | at most 0.1 LSB | 0.012 | 0.032 | 0.083 | extracted core |
 | offset_trimmed | trim.offset_trimmed_uv | at most 586 uV | 301 | 237 | 332 | schematic |
 | offset_trimmed_quick (project) | trim.offset_trimmed_uv, 4 samples | at most 527 uV | 213 | | | schematic |
 | offset_untrimmed | trim.offset_untrimmed_mv (reported) | | 4.1 | 4.0 | 4.1 | schematic |
@@ -69,7 +67,7 @@ Offsets are the worst of 20 fixed-seed mismatch samples at each corner.
 | comparator_min_input (project) | comparator.min_input_uv, right decision after either sign | at most 293 uV | 19.6 | 8.9 | 28.4 | schematic |
 | comparator_hysteresis (project) | comparator.hysteresis_uv | at most 117 uV | 3.1 | 1.6 | 29.1 | schematic |
 | comparator_kick (project) | comparator.cm_kick_mv, common mode on the floating top plates | at most 100 mV | 18.6 | 11.4 | 34.9 | schematic |
-| stability_900, _600, _300 | stability.pm_*_deg | at least 60 deg | 90.9, 90.8, 91.8 | 91.0, 91.0, 91.7 | 90.8, 90.6, 92.0 | extracted core |
+| stability_900, _600, _300 | stability.pm_*_deg | at least 60 deg | 90.6, 90.2, 91.7 | 90.8, 90.5, 91.7 | 90.5, 89.7, 91.9 | extracted core |
 | logic_bench, logic_reset | logic.failures, unknown_outputs | 0, 0 | 0, 0 | | | RTL with the model |
 | flow_violations, setup_slack, hold_slack | flow.violations, setup_slack_ns, hold_slack_ns, worst of the slow and fast libraries | 0, at least 0, at least 0 | 0, +0.017 ns, +0.149 ns | | | routed controller |
 
@@ -95,8 +93,17 @@ e-fold at ss_cold, so such an input would have to lie within about
 in `signoff/pending`.
 
 At ss_cold the staircase's end codes clip at 0 and 1023, because the
-buffers' offsets narrow the full scale to 1.178 Vpp there, under the
+buffers' offsets narrow the full scale to 1.179 Vpp there, under the
 specification's 1.2 Vpp and the staircase's 1.18 V span.
+
+The reference buffers draw 1.32 mA at tt (`stability.idd_ua` on the
+extracted core), most of the 2.90 mW, which leaves power 3% under its limit.
+Under continuous conversion vrefp and vrefn sit away from their idle levels
+by the DAC's average current times 1/gm of their input pairs, and that
+droop sets most of the ripple, so the outer two buffers run at 670 and
+530 uA (datasheet, section References). The ripple rows take the top-plate
+error against the references' idle values after ten warm-up conversions
+about mid scale.
 
 All four planted faults are caught in the same run: the decap's two MIM
 layers in series fails LVS in `signoff/refbuf.toml`; trimh on the wrong
@@ -158,32 +165,29 @@ time allowance, and stands open in `signoff/pending`.
 
 ### Bench cost
 
-Wall minutes a run, from the file times of the two clean-clone CI runs
-(8a2441f, then 6fdf289), with the 8 cores loaded near 8 throughout and
-nothing else running. The two runs gave the same figures from the same
-decks, so the spread between them is the machine's own.
+Wall minutes a run, from the file times of the clean-clone CI run of
+b8aadad, with nothing else running on the 8 cores. The same tree's figures do not move from run to run, but the
+machine's speed does: two runs of one earlier tree took 36 and 21 minutes.
 
-| Bench | Runs | Minutes a run, 8a2441f | Minutes a run, 6fdf289 |
-|---|---|---|---|
-| adc | 3 | 31 to 33 | 16 to 17 |
-| adc_gates | 1 | 30 | 20 |
-| ripple (extracted core) | 3 | 15 to 16 | 7 |
-| agreement | 3 | 14 to 15 | 8 |
-| flow | 1 | 3.5 | 2.7 |
-| trimdac | 3 | 2.4 to 2.5 | 1.9 to 2.0 |
-| comparator | 3 | 0.5 to 0.6 | 0.5 |
-| trim | 63 | 0.46 on average, at most 0.59 | at most 0.37 |
-| model | 13 | 0.4 to 0.5 | 0.3 to 0.4 |
-| noise, stability, logic | 3, 3, 1 | under 0.2 | under 0.1 |
-| faults (three) | 3 | 0.9 in all | 0.7 in all |
-| `signoff/refbuf.toml`, whole run | 1 | under 1 | under 1 |
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| adc | 3 | 22 to 24 |
+| ripple (extracted core) | 3 | 22 to 24 |
+| adc_gates | 1 | 21 |
+| agreement | 3 | 9.5 to 11 |
+| flow | 1 | 2.4 |
+| trimdac | 3 | 1.7 |
+| comparator | 3 | 0.4 |
+| trim | 63 | 0.27 on average, at most 0.31 |
+| model | 13 | 0.3 to 0.4 |
+| noise, stability, logic | 3, 3, 1 | under 0.1 |
+| faults (three) | 3 | 1.2 in all |
+| `signoff/refbuf.toml`, whole run | 1 | under 1 |
 
-The whole `.ci/run` took 36 minutes (2,147 s) and then 21 minutes
-(1,243 s), against 62 minutes at the last landing. The first is inside the
-45-minute bound and over the 30-minute aim, and the second inside both.
-Since the same tree ran at such different speeds, these times do not show
-how much of the gain since the last landing comes from the tree. The costs
-stand in `signoff/pending`.
+The whole `.ci/run` took 34 minutes (2,042 s), inside the 45-minute bound
+and over the 30-minute aim. The ripple bench now runs fourteen conversions
+on a core of 964 extracted MOS devices, and takes as long as the three adc
+runs. The costs stand in `signoff/pending`.
 
 ## Getting started
 
@@ -199,8 +203,8 @@ make        # netlists, controller views, the drawn reference core, and one typi
 make test   # everything from source, the measurement tests, signoff on both configurations side by side, the pending list
 ```
 
-`make test` (through `.ci/run`) was run on fresh clones of commits 8a2441f
-and 6fdf289 with an empty HOME and gave the results above. `make` was last run on its
+`make test` (through `.ci/run`) was run on a fresh clone of commit b8aadad
+with an empty HOME and gave the results above. `make` was last run on its
 own on a fresh clone of commit c8a6585, where it took 60 minutes, most of it
 the typical whole-ADC run; its `adc` run is the one that `make test` also
 makes.

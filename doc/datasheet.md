@@ -32,7 +32,7 @@ conversion takes 16 clocks of 128 MHz.
 
 ## Operation and timing
 
-Reset must be held for 2 us after the supply is up, so that the 300 pF
+Reset must be held for 2 us after the supply is up, so that the 477 pF
 decaps are charged. After `rst_n` rises the controller shorts both top
 plates to vcm for eight clocks, then searches the 7-bit trim code from code
 64, one bit for every five comparator decisions, with the half-step trimh
@@ -107,6 +107,31 @@ its trip point regenerates for longer, and one within about 2e-16 V of it
 stale by some of the 35 flops and not by others. The freeze stands in
 `signoff/pending`.
 
+### References
+
+The three references are five-transistor OTAs in unity feedback, each with
+a MIM decap that sets its dominant pole. vrefp comes from an
+nfet_01v8_lvt pair, vcm and vrefn from pfet_01v8_lvt pairs. The core is
+drawn (`doc/refbuf_layout.rst`).
+
+| Reference | Tail at tt | Input pair, each side | Decap |
+|---|---|---|---|
+| vrefp, 900 mV | 670 uA | 1600/0.5 | 130 units, 477 pF |
+| vcm, 600 mV | 60 uA | 2000/1 | 14 units, 51 pF |
+| vrefn, 300 mV | 530 uA | 2000/1 | 130 units, 477 pF |
+
+Every conversion takes charge from vrefp and returns charge into vrefn.
+Below its loop's unity gain a buffer's output impedance is 1/gm of its
+pair, so under continuous conversion vrefp and vrefn settle below and above
+their idle levels by the average DAC current times 1/gm, and the first
+decisions after the MSB put that difference on the top plates. This steady
+droop sets most of the ripple, and the decap only the part that each
+conversion adds, so the two outer buffers get most of the current. vcm
+moves both top plates alike and gets the least. The ripple rows hold the
+top-plate error against the references' idle values after ten conversions
+about mid scale, by which time vrefp - vrefn moves by under 3 uV from one
+conversion to the next.
+
 ## Results
 
 The transistor figures come from the schematic (leaf cells netlisted from
@@ -119,24 +144,24 @@ parameters the model bench measures on the same netlists at each corner and
 sample. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, R and C
 high) and ff_hot (1.89 V, 85 C, R and C low).
 
-All figures below come from `make test` on a clean clone of commit 8a2441f
-(`.ci/run`, which runs `signoff run` on both configurations), and a second
-run of commit 6fdf289 gave the same figures. Offsets are
+All figures below come from `make test` on a clean clone of commit b8aadad
+(`.ci/run`, which runs `signoff run` on both configurations). Offsets are
 the worst of 20 fixed-seed mismatch samples at each corner, and SNDR the
 worst of four. The whole-ADC and trim benches read `comp` t_comp before the
 falling edge, as the routed controller's registers take it.
 
 | Figure | Limit | tt | ss_cold | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|
-| SNDR, 3.979 MHz at -1 dBFS, worst of 4 samples | at least 56 dB | 59.65 | 59.61 | 58.86 | model | `model` |
-| SFDR, same runs, worst | | 73.1 | 67.4 | 74.4 | model | `model` |
+| SNDR, 3.979 MHz at -1 dBFS, worst of 4 samples | at least 56 dB | 59.72 | 59.77 | 58.77 | model | `model` |
+| SFDR, same runs, worst | | 74.6 | 67.9 | 77.1 | model | `model` |
 | Model codes against transistor codes, 8 samples of a sine | at most 2 LSB | 1 | 2 | 1 | model against schematic with the extracted core | `agreement` |
-| Code error after best-fit gain and offset, 16 steps | at most 2 LSB | 0.87 | 1.26 | 0.43 | schematic with the extracted core | `adc` |
-| Full scale from the fit | | 1.186 V | 1.178 V | 1.192 V | schematic with the extracted core | `adc` |
-| Power at 8 MS/s | at most 3 mW | 2.31 | | | schematic with the extracted core | `adc_gates` |
-| Reference ripple, mid-scale pair | at most 586 uV | 155 | 131 | 202 | extracted core | `ripple` |
-| Reference ripple, code 160 after code 0 | at most 586 uV | 377 | 310 | 502 | extracted core | `ripple` |
-| DAC top-plate error at the decision instants | at most 0.1 LSB | 0.013 | 0.033 | 0.084 | extracted core | `ripple` |
+| Code error after best-fit gain and offset, 16 steps | at most 2 LSB | 0.56 | 0.95 | 0.44 | schematic with the extracted core | `adc` |
+| Full scale from the fit | | 1.187 V | 1.179 V | 1.196 V | schematic with the extracted core | `adc` |
+| Power at 8 MS/s | at most 3 mW | 2.90 | | | schematic with the extracted core | `adc_gates` |
+| Reference core supply current | | 1.32 mA | 1.05 mA | 1.66 mA | extracted core | `stability` |
+| Reference ripple, mid-scale pair | at most 586 uV | 305 | 409 | 244 | extracted core | `ripple` |
+| Reference ripple, code 160 after code 0 | at most 586 uV | 442 | 530 | 432 | extracted core | `ripple` |
+| DAC top-plate error at the decision instants | at most 0.1 LSB | 0.012 | 0.032 | 0.083 | extracted core | `ripple` |
 | Trimmed comparator offset | at most 586 uV | 301 | 237 | 332 | schematic | `trim` |
 | Untrimmed comparator offset (reported) | | 4.1 mV | 4.0 mV | 4.1 mV | schematic | `trim` |
 | Trim search, clocks from reset release | at most 64 | 51.2 | 51.2 | 51.2 | schematic | `trim` |
@@ -146,12 +171,12 @@ falling edge, as the routed controller's registers take it.
 | Clock to comp, 10 uV past the trip point | at most 2.4 ns | 1.08 ns | 1.63 ns | 0.79 ns | schematic | `comparator` |
 | Comparator decision time at 0.3 mV | | 1.04 ns | 1.47 ns | 0.78 ns | schematic | `comparator` |
 | Comparator common-mode kick on the top plates | at most 100 mV | 18.6 | 11.4 | 34.9 | schematic | `comparator` |
-| Buffer phase margins (900, 600, 300 mV) | at least 60 deg | 90.9, 90.8, 91.8 | 91.0, 91.0, 91.7 | 90.8, 90.6, 92.0 | extracted core | `stability` |
+| Buffer phase margins (900, 600, 300 mV) | at least 60 deg | 90.6, 90.2, 91.7 | 90.8, 90.5, 91.7 | 90.5, 89.7, 91.9 | extracted core | `stability` |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL with the model | `logic` |
 | Routed controller: violations, worst setup and hold slack of the slow and fast libraries | 0, at least 0, at least 0 | 0, +0.017 ns, +0.149 ns | | | routed controller | `flow` |
 
 The whole ADC with the synthesised controller on the kit's transistor
-cells (`adc_gates`) reads 3.2 LSB of code error at tt in this run. That
+cells (`adc_gates`) reads 3.04 LSB of code error at tt in this run. That
 bench runs at trtol 7, where ngspice steps over the comparator's
 regeneration and misreads decisions, so the figure is the bench's and not
 the circuit's (the RTL controller's benches above hold the same analog
@@ -160,17 +185,17 @@ core). It stands open in `signoff/pending`.
 ## Curves
 
 The curves are drawn by `make plots` from the run folders of the
-clean-clone CI run of commit 8a2441f, the run of the table above. The
+clean-clone CI run of commit b8aadad, the run of the table above. The
 model's output spectrum at its worst run, 4096 conversions of a 3.979 MHz
 tone at -1 dBFS:
 
 ![spectrum](curves/spectrum.png)
 
 The reference ripple at each decision instant: the top-plate error of the
-run with moving references against the same run with the references held at
-their values at the sampling instant, for the mid-scale pair and for a
-conversion at code 160 after one at code 0, at the corner with the largest
-error (ripple bench, extracted reference core):
+run with the buffers against the same run with the references held at their
+idle values, for the mid-scale pair and for a conversion at code 160 after
+one at code 0, both after ten warm-up conversions about mid scale, at the
+corner with the largest error (ripple bench, extracted reference core):
 
 ![ripple](curves/ripple.png)
 
