@@ -47,4 +47,50 @@ test figures-garbled "a figure without a value is an error" -body {
     crossed::read_figures [write_file garbled.log "stability sf: pm_900_deg=90.1, idd_ua\n"] stability sf
 } -returnCodes error -match glob -result {unparsed figure*}
 
+# A sweep folder with three runs: met, missed a row, and stopped before its table
+proc sweep_folder {} {
+    global header
+    set outdir [file join [temporaryDirectory] sweep]
+    file delete -force $outdir
+    foreach {corner status worst} {sf met 90.1 fs missed 612} {
+        file mkdir [file join $outdir $corner ripple spec]
+        set fh [open [file join $outdir $corner ripple.log] w]
+        puts $fh "ripple $corner: ripple_worst_uv=$worst"
+        close $fh
+        set fh [open [file join $outdir $corner ripple spec table.md] w]
+        puts -nonewline $fh "$header| Ripple | at most 586 | $worst | uV | $corner | $worst | $worst | $status on the schematic |\n"
+        close $fh
+    }
+    file mkdir [file join $outdir ff ripple]
+    set fh [open [file join $outdir ff ripple.log] w]
+    puts $fh "SIGNOFF ERROR: the deck did not parse"
+    close $fh
+    return $outdir
+}
+
+test write-missed-row "a run that missed a row is tabulated with its status and counted as missed, not as not run" -body {
+    set outdir [sweep_folder]
+    set path [file join [temporaryDirectory] sweep.md]
+    set counts [crossed::write_table $path $outdir {sf fs ff} ripple \
+        [dict create {sf ripple} 0 {fs ripple} 1 {ff ripple} 1]]
+    set fh [open $path]
+    set lines [lrange [split [string trim [read $fh]] \n] 6 end]
+    close $fh
+    list $counts [lmap line $lines {lindex [split $line |] end-1}]
+} -cleanup {
+    file delete -force $outdir $path
+} -result {{1 1} {{ met on the schematic } { missed on the schematic } { did not run, see */ff/ripple.log }}} -match glob
+
+test write-figures "each tabulated run keeps the figures of its own corner" -body {
+    set outdir [sweep_folder]
+    set path [file join [temporaryDirectory] sweep.md]
+    crossed::write_table $path $outdir {fs sf} ripple [dict create {sf ripple} 0 {fs ripple} 1]
+    set fh [open $path]
+    set lines [lrange [split [string trim [read $fh]] \n] 6 end]
+    close $fh
+    lmap line $lines {string trim [lindex [split $line |] 3]}
+} -cleanup {
+    file delete -force $outdir $path
+} -result {{ripple_worst_uv 612} {ripple_worst_uv 90.1}}
+
 cleanupTests
