@@ -96,3 +96,11 @@ stability idd_ua, core current     1320   1051     1660
 
 Power at tt rose from 2.31 to 2.90 mW, 3% under its limit, so more gm can
 only come from elsewhere in the power budget.
+
+The crossed corners (``make crossed``) hold ``ref_ripple`` everywhere, at
+451 uV at most, but ``ripple_worst`` reads 593 uV fast and hot at 1.71 V and
+642 uV fast and hot with R and C high. At 85 C the pairs' gm/Id falls by
+about a tenth while the bias current stays flat with temperature, so the
+droop grows. A bias current that rose with temperature would take gm away
+at ss_cold, where the row reads 530 uV. These corners stand open in
+``signoff/pending``.

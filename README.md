@@ -121,10 +121,14 @@ Rows that are not built, and figures that miss a target of the plan, are
 listed with their reasons in `signoff/pending`, which CI prints. The
 crossed corners (fast and hot at 1.71 V, slow and cold with R and C low,
 fast and hot with R and C high, sf and fs) are in `doc/crossed_corners.md`,
-made by `make crossed`: every block bench met every row there, the worst
-being ripple_worst at 536 uV (fast and hot with R and C high). Those runs
-hold the earlier comparator, trim bank and controller, and the present ones
-have not been run at the crossed corners yet (listed in `signoff/pending`).
+made by `make crossed` with the circuits and benches of commit b8aadad and
+every block bench but `adc`. `ref_ripple` holds at all five (451 uV at
+most, fast and hot with R and C high). Three rows miss there:
+`ripple_worst` reads 593 uV fast and hot at 1.71 V and 642 uV fast and hot
+with R and C high, where the pairs' gm falls with temperature while the
+bias current stays flat, and `dac_settling` reads 0.105 LSB at fs, from two
+runs that both hold the references. All three stand in `signoff/pending`.
+Every other row is met at every crossed corner.
 
 ### Mismatch of the whole ADC
 

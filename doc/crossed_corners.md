@@ -4,63 +4,68 @@ are as the bench printed them, and each row's status is signoff's own.
 
 | Corner | Bench | Figures | Row | Worst | Limit | Status |
 |---|---|---|---|---|---|---|
-| ff_hot_lowv | stability | idd_ua 919.17, err_900_uv 1541.9, err_600_uv 5544.2, err_300_uv 6245.2, ugf_900_hz 1.3645e+06, lag_900_deg 89.034, pm_900_deg 90.966, loop_gain_900 50.351, ugf_600_hz 3.07e+06, lag_600_deg 89.182, pm_600_deg 90.818, loop_gain_600 30.145, ugf_300_hz 1.0462e+06, lag_300_deg 87.864, pm_300_deg 92.136, loop_gain_300 24.912 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.966 deg | at least 60 | met |
-| ff_hot_lowv | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.818 deg | at least 60 | met |
-| ff_hot_lowv | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 92.136 deg | at least 60 | met |
-| ff_hot_lowv | trimdac | range_mv 43.779, step_uv 695.28, dnl_uv 28.418, half_step_uv 342.64, half_fraction 0.49281 | Trim DAC range, the smaller of the two ends about the mid code | 43.779 mV | at least 30 | met on the schematic |
-| ff_hot_lowv | noise | t_start 8.9103e-09, t_end 1.0143e-08, v_end 0.58618, noise_uv 120.2 | Comparator input-referred noise, rms, estimated from .noise | 120.2 uV | at most 350 | met on the schematic |
-| ff_hot_lowv | comparator | decision_high 4.4245e-05..1.71, decision_low 4.2112e-05..1.71, diff_before 8.5279e-06, diff_after 0.0088233, cm_ref 0.57828..0.57834, cm_max 0.59901..0.60174, cm_min 0.57805..0.57811, clock_fall 3.2303e-08, comp_fall 3.4119e-08, clock_rise 5.574e-08, comp_rise 5.7522e-08, top_gain 0.80135, cm_kick_mv 23.417, input_after_high_uv 14.869, input_after_low_uv 13.304, hysteresis_uv 1.5651, min_input_uv 14.869, decision_fall_ns 1.816, decision_rise_ns 1.7812, decision_ns 1.816 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 14.869 uV | at most 293 | met on the schematic |
-| ff_hot_lowv | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 1.5651 uV | at most 117 | met on the schematic |
-| ff_hot_lowv | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 23.417 mV | at most 100 | met on the schematic |
-| ff_hot_lowv | trim | t_release 2.005e-08, t_done 3.6543e-07, trim_cycles 44.209, bit_6 1.71, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.0010896, diff_step 0.0079709, decision 3.5394e-05..1.71, top_gain 0.68813, offset_trimmed_uv 8.0641, offset_untrimmed_mv 0.01344 | Trim search complete after reset release, on transistors | 44.209 cycles | at most 64 | met on the schematic |
-| ff_hot_lowv | ripple | value -0.33031..0.90154, ripple_uv 223, ripple_worst_uv 521.04, v_first 0.0004699, v_second -0.23775, lsb_uv 930.56, top_error_lsb 0.012519 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 223 uV | at most 586 | met on the schematic |
-| ff_hot_lowv | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 521.04 uV | at most 586 | met on the schematic |
-| ff_hot_lowv | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.012519 LSB | at most 0.1 | met on the schematic |
-| ss_cold_rc_low | stability | idd_ua 1024.1, err_900_uv 3538.1, err_600_uv 1821.5, err_300_uv 8187.9, ugf_900_hz 2.0582e+06, lag_900_deg 89.034, pm_900_deg 90.966, loop_gain_900 49.527, ugf_600_hz 4.471e+06, lag_600_deg 89.346, pm_600_deg 90.654, loop_gain_600 30.484, ugf_300_hz 1.6156e+06, lag_300_deg 88.396, pm_300_deg 91.605, loop_gain_300 31.765 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.966 deg | at least 60 | met |
-| ss_cold_rc_low | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.654 deg | at least 60 | met |
-| ss_cold_rc_low | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 91.605 deg | at least 60 | met |
-| ss_cold_rc_low | trimdac | range_mv 32.656, step_uv 518.58, dnl_uv 29.223, half_step_uv 254.29, half_fraction 0.49036 | Trim DAC range, the smaller of the two ends about the mid code | 32.656 mV | at least 30 | met on the schematic |
-| ss_cold_rc_low | noise | t_start 8.9109e-09, t_end 1.1374e-08, v_end 0.77468, noise_uv 62.049 | Comparator input-referred noise, rms, estimated from .noise | 62.049 uV | at most 350 | met on the schematic |
-| ss_cold_rc_low | comparator | decision_high -0.0018163..1.71, decision_low 3.767e-07..1.71, diff_before -1.4077e-05, diff_after 0.0081434, cm_ref 0.58252..0.58265, cm_max 0.59962..0.6021, cm_min 0.58224..0.58236, clock_fall 3.2303e-08, comp_fall 3.5498e-08, clock_rise 5.574e-08, comp_rise 5.8895e-08, top_gain 0.74159, cm_kick_mv 19.507, input_after_high_uv 6.5179, input_after_low_uv 6.5179, hysteresis_uv 0, min_input_uv 6.5179, decision_fall_ns 3.1955, decision_rise_ns 3.1551, decision_ns 3.1955 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 6.5179 uV | at most 293 | met on the schematic |
-| ss_cold_rc_low | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 0 uV | at most 117 | met on the schematic |
-| ss_cold_rc_low | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 19.507 mV | at most 100 | met on the schematic |
-| ss_cold_rc_low | trim | t_release 2.005e-08, t_done 3.6543e-07, trim_cycles 44.209, bit_6 1.71, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.00053594, diff_step 0.0076475, decision -1.7604e-06..1.7101, top_gain 0.71116, offset_trimmed_uv 2.778, offset_untrimmed_mv 0.01389 | Trim search complete after reset release, on transistors | 44.209 cycles | at most 64 | met on the schematic |
-| ss_cold_rc_low | ripple | value -0.30475..0.89646, ripple_uv 92.9, ripple_worst_uv 210.73, v_first 0.00043357, v_second -0.2169, lsb_uv 848.98, top_error_lsb 0.011557 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 92.9 uV | at most 586 | met on the schematic |
-| ss_cold_rc_low | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 210.73 uV | at most 586 | met on the schematic |
-| ss_cold_rc_low | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.011557 LSB | at most 0.1 | met on the schematic |
-| ff_hot_rc_high | stability | idd_ua 955.59, err_900_uv 4589.1, err_600_uv 5388.1, err_300_uv 6175.6, ugf_900_hz 1.2599e+06, lag_900_deg 89.131, pm_900_deg 90.869, loop_gain_900 55.836, ugf_600_hz 2.899e+06, lag_600_deg 89.089, pm_600_deg 90.911, loop_gain_600 30.517, ugf_300_hz 9.8735e+05, lag_300_deg 87.946, pm_300_deg 92.054, loop_gain_300 26.015 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.869 deg | at least 60 | met |
-| ff_hot_rc_high | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.911 deg | at least 60 | met |
-| ff_hot_rc_high | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 92.054 deg | at least 60 | met |
-| ff_hot_rc_high | trimdac | range_mv 47.666, step_uv 756.95, dnl_uv 36.95, half_step_uv 373.47, half_fraction 0.49339 | Trim DAC range, the smaller of the two ends about the mid code | 47.666 mV | at least 30 | met on the schematic |
-| ff_hot_rc_high | noise | t_start 8.9052e-09, t_end 9.8654e-09, v_end 0.59627, noise_uv 123.75 | Comparator input-referred noise, rms, estimated from .noise | 123.75 uV | at most 350 | met on the schematic |
-| ff_hot_rc_high | comparator | decision_high 5.5129e-05..1.89, decision_low 5.3613e-05..1.89, diff_before 7.135e-06, diff_after 0.009289, cm_ref 0.58109..0.58116, cm_max 0.59937..0.60225, cm_min 0.58085..0.58091, clock_fall 3.2303e-08, comp_fall 3.3759e-08, clock_rise 5.574e-08, comp_rise 5.7169e-08, top_gain 0.84381, cm_kick_mv 21.087, input_after_high_uv 30.489, input_after_low_uv 25.545, hysteresis_uv 4.9442, min_input_uv 30.489, decision_fall_ns 1.4563, decision_rise_ns 1.429, decision_ns 1.4563 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 30.489 uV | at most 293 | met on the schematic |
-| ff_hot_rc_high | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 4.9442 uV | at most 117 | met on the schematic |
-| ff_hot_rc_high | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 21.087 mV | at most 100 | met on the schematic |
-| ff_hot_rc_high | trim | t_release 2.005e-08, t_done 3.6543e-07, trim_cycles 44.209, bit_6 1.89, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.0010957, diff_step 0.0081934, decision -4.4426e-05..1.8901, top_gain 0.70977, offset_trimmed_uv 13.863, offset_untrimmed_mv 0.013863 | Trim search complete after reset release, on transistors | 44.209 cycles | at most 64 | met on the schematic |
-| ff_hot_rc_high | ripple | value -0.34779..0.90459, ripple_uv 224.5, ripple_worst_uv 536.01, v_first 0.00049475, v_second -0.25158, lsb_uv 984.68, top_error_lsb 0.0071363 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 224.5 uV | at most 586 | met on the schematic |
-| ff_hot_rc_high | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 536.01 uV | at most 586 | met on the schematic |
-| ff_hot_rc_high | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.0071363 LSB | at most 0.1 | met on the schematic |
-| sf | stability | ugf_900_hz 1.6591e+06, lag_900_deg 89.009, pm_900_deg 90.991, loop_gain_900 49.622, ugf_600_hz 3.6255e+06, lag_600_deg 89.22, pm_600_deg 90.78, loop_gain_600 30.744, ugf_300_hz 1.2826e+06, lag_300_deg 88.312, pm_300_deg 91.688, loop_gain_300 30.773 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.991 deg | at least 60 | met |
-| sf | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.78 deg | at least 60 | met |
-| sf | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 91.688 deg | at least 60 | met |
-| sf | trimdac | range_mv 35.391, step_uv 561.95, dnl_uv 26.954, half_step_uv 275.98, half_fraction 0.49111 | Trim DAC range, the smaller of the two ends about the mid code | 35.391 mV | at least 30 | met on the schematic |
-| sf | noise | t_start 8.903e-09, t_end 1.0783e-08, v_end 0.61657, noise_uv 82.045 | Comparator input-referred noise, rms, estimated from .noise | 82.045 uV | at most 350 | met on the schematic |
-| sf | comparator | decision_high 2.2859e-06..1.8, decision_low 8.3389e-07..1.8, diff_before -1.0969e-05, diff_after 0.0087492, cm_ref 0.58667..0.58669, cm_max 0.60106..0.60206, cm_min 0.58642..0.58644, clock_fall 3.2303e-08, comp_fall 3.4795e-08, clock_rise 5.574e-08, comp_rise 5.8213e-08, top_gain 0.79638, cm_kick_mv 15.388, input_after_high_uv 5.444, input_after_low_uv 3.8886, hysteresis_uv 1.5554, min_input_uv 5.444, decision_fall_ns 2.4921, decision_rise_ns 2.4724, decision_ns 2.4921 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 5.444 uV | at most 293 | met on the schematic |
-| sf | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 1.5554 uV | at most 117 | met on the schematic |
-| sf | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 15.388 mV | at most 100 | met on the schematic |
-| sf | trim | t_release 2.005e-08, t_done 3.6542e-07, trim_cycles 44.208, bit_6 1.8, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.00045762, diff_step 0.0079062, decision -0.00038174..1.8, top_gain 0.74486, offset_trimmed_uv 2.9096, offset_untrimmed_mv 0.014548 | Trim search complete after reset release, on transistors | 44.208 cycles | at most 64 | met on the schematic |
-| sf | ripple | value -0.32758..0.89803, ripple_uv 108, ripple_worst_uv 257.51, v_first 0.00046598, v_second -0.23447, lsb_uv 917.73, top_error_lsb 0.0021793 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 108 uV | at most 586 | met on the schematic |
-| sf | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 257.51 uV | at most 586 | met on the schematic |
-| sf | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.0021793 LSB | at most 0.1 | met on the schematic |
-| fs | stability | idd_ua 963.41, err_900_uv 2544.7, err_600_uv 2620, err_300_uv 8645, ugf_900_hz 1.5763e+06, lag_900_deg 89.178, pm_900_deg 90.822, loop_gain_900 56.734, ugf_600_hz 3.4938e+06, lag_600_deg 89.12, pm_600_deg 90.879, loop_gain_600 29.76, ugf_300_hz 1.2077e+06, lag_300_deg 87.848, pm_300_deg 92.152, loop_gain_300 24.744 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.822 deg | at least 60 | met |
-| fs | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.879 deg | at least 60 | met |
-| fs | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 92.152 deg | at least 60 | met |
-| fs | trimdac | range_mv 45.117, step_uv 716.5, dnl_uv 37.597, half_step_uv 343.25, half_fraction 0.47907 | Trim DAC range, the smaller of the two ends about the mid code | 45.117 mV | at least 30 | met on the schematic |
-| fs | noise | t_start 8.9126e-09, t_end 1.0153e-08, v_end 0.78422, noise_uv 98.322 | Comparator input-referred noise, rms, estimated from .noise | 98.322 uV | at most 350 | met on the schematic |
-| fs | comparator | decision_high 2.8395e-06..1.8, decision_low 1.7666e-06..1.8, diff_before 1.9618e-05, diff_after 0.0088341, cm_ref 0.57265..0.57284, cm_max 0.59477..0.60158, cm_min 0.57243..0.57261, clock_fall 3.2303e-08, comp_fall 3.4098e-08, clock_rise 5.574e-08, comp_rise 5.7487e-08, top_gain 0.80132, cm_kick_mv 28.743, input_after_high_uv 17.998, input_after_low_uv 14.868, hysteresis_uv 3.1301, min_input_uv 17.998, decision_fall_ns 1.7951, decision_rise_ns 1.7468, decision_ns 1.7951 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 17.998 uV | at most 293 | met on the schematic |
-| fs | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 3.1301 uV | at most 117 | met on the schematic |
-| fs | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 28.743 mV | at most 100 | met on the schematic |
-| fs | trim | t_release 2.005e-08, t_done 3.6543e-07, trim_cycles 44.208, bit_6 1.8, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, diff_search 0.0014776, diff_step 0.0079786, decision -0.00018169..1.8, top_gain 0.6501, offset_trimmed_uv 12.697, offset_untrimmed_mv 0.012697 | Trim search complete after reset release, on transistors | 44.208 cycles | at most 64 | met on the schematic |
-| fs | ripple | value -0.33061..0.90254, ripple_uv 206.6, ripple_worst_uv 480.89, v_first 0.00047044, v_second -0.23746, lsb_uv 929.43, top_error_lsb 0.0043008 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 206.6 uV | at most 586 | met on the schematic |
-| fs | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 480.89 uV | at most 586 | met on the schematic |
-| fs | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.0043008 LSB | at most 0.1 | met on the schematic |
+| ff_hot_lowv | stability | idd_ua 1227.7, err_900_uv 2453, err_600_uv 8876.4, err_300_uv 5714.8, ugf_900_hz 1.9719e+06, lag_900_deg 89.264, pm_900_deg 90.736, loop_gain_900 48.623, ugf_600_hz 1.6304e+06, lag_600_deg 90.01, pm_600_deg 89.99, loop_gain_600 27.056, ugf_300_hz 1.1995e+06, lag_300_deg 87.954, pm_300_deg 92.046, loop_gain_300 25.01 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.736 deg | at least 60 | met |
+| ff_hot_lowv | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 89.99 deg | at least 60 | met |
+| ff_hot_lowv | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 92.046 deg | at least 60 | met |
+| ff_hot_lowv | trimdac | range_mv 43.428, step_uv 689.28, dnl_uv 25.002, half_step_uv 339.64, half_fraction 0.49274 | Trim DAC range, the smaller of the two ends about the mid code | 43.428 mV | at least 30 | met on the schematic |
+| ff_hot_lowv | noise | t_start 8.9274e-09, t_end 9.5436e-09, v_end 0.55673, noise_uv 139.15 | Comparator input-referred noise, rms, estimated from .noise | 139.15 uV | at most 350 | met on the schematic |
+| ff_hot_lowv | comparator | decision_high 5.8708e-09..1.71, decision_low 2.6977e-05..1.71, diff_before -6.5794e-05, diff_after 0.0087832, cm_ref 0.5898..0.58989, cm_max 0.61231..0.61497, cm_min 0.58961..0.5897, clock_fall 3.2303e-08, comp_fall 3.3196e-08..3.3227e-08, clock_rise 5.574e-08, comp_rise 5.6691e-08..5.6729e-08, top_gain 0.80445, cm_kick_mv 25.142, input_after_high_uv 35.352, input_after_low_uv 30.638, hysteresis_uv 4.7136, min_input_uv 35.352, decision_fall_ns 0.89278, decision_rise_ns 0.95043, decision_ns 0.95043, move_small_fall_ns 0.92415, move_small_rise_ns 0.98848, move_small_ns 0.98848 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 35.352 uV | at most 293 | met on the schematic |
+| ff_hot_lowv | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 4.7136 uV | at most 117 | met on the schematic |
+| ff_hot_lowv | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 25.142 mV | at most 100 | met on the schematic |
+| ff_hot_lowv | comparator |  | Clock to comp for an input 10 uV beyond the trip point after a decision of the opposite sign, against the controller's comp input delay, schematic | 0.98848 ns | at most 2.4 | met on the schematic |
+| ff_hot_lowv | trim | t_release 2.005e-08, t_done 4.2011e-07, trim_cycles 51.208, bit_6 1.71, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, bit_now 0..1.71, comp_now -2.01e-05..1.71, diff_search 0.00073769, diff_step 0.0079374, decision -8.6747e-06..1.7101, top_gain 0.71997, offset_trimmed_uv 30.936, offset_untrimmed_mv 0.042186 | Trim search complete after reset release, on transistors | 51.208 cycles | at most 64 | met on the schematic |
+| ff_hot_lowv | ripple | settled_p 0.90245, settled_c 0.59113, settled_n 0.30571, value_p 0.90211..0.90245, value_n 0.30571..0.3062, warmup_move_uv 5.9, value -0.32987..0.23798, ripple_uv 400.9, ripple_worst_uv 593.05, v_first 0.00046945, v_second -0.23792, lsb_uv 931.21, top_error_lsb 0.095327 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 400.9 uV | at most 586 | met on the schematic |
+| ff_hot_lowv | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 593.05 uV | at most 586 | missed on the schematic |
+| ff_hot_lowv | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.095327 LSB | at most 0.1 | met on the schematic |
+| ss_cold_rc_low | stability | idd_ua 1371, err_900_uv 3072.8, err_600_uv 4317.6, err_300_uv 8137.9, ugf_900_hz 3.1198e+06, lag_900_deg 89.347, pm_900_deg 90.653, loop_gain_900 48.729, ugf_600_hz 2.2102e+06, lag_600_deg 89.934, pm_600_deg 90.066, loop_gain_600 25.793, ugf_300_hz 1.8312e+06, lag_300_deg 88.406, pm_300_deg 91.594, loop_gain_300 30.384 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.653 deg | at least 60 | met |
+| ss_cold_rc_low | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.066 deg | at least 60 | met |
+| ss_cold_rc_low | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 91.594 deg | at least 60 | met |
+| ss_cold_rc_low | trimdac | range_mv 31.875, step_uv 506.12, dnl_uv 24.38, half_step_uv 248.06, half_fraction 0.49011 | Trim DAC range, the smaller of the two ends about the mid code | 31.875 mV | at least 30 | met on the schematic |
+| ss_cold_rc_low | noise | t_start 8.9231e-09, t_end 9.998e-09, v_end 0.72606, noise_uv 68.197 | Comparator input-referred noise, rms, estimated from .noise | 68.197 uV | at most 350 | met on the schematic |
+| ss_cold_rc_low | comparator | decision_high -7.2281e-11..1.71, decision_low 5.5857e-09..1.71, diff_before -2.4005e-07, diff_after 0.0081365, cm_ref 0.58904..0.58978, cm_max 0.60197..0.60836, cm_min 0.58891..0.58965, clock_fall 3.2303e-08, comp_fall 3.3713e-08..3.3888e-08, clock_rise 5.574e-08, comp_rise 5.7208e-08..5.7371e-08, top_gain 0.7397, cm_kick_mv 19.316, input_after_high_uv 7.946, input_after_low_uv 6.5013, hysteresis_uv 1.4447, min_input_uv 7.946, decision_fall_ns 1.4106, decision_rise_ns 1.4674, decision_ns 1.4674, move_small_fall_ns 1.5854, move_small_rise_ns 1.6308, move_small_ns 1.6308 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 7.946 uV | at most 293 | met on the schematic |
+| ss_cold_rc_low | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 1.4447 uV | at most 117 | met on the schematic |
+| ss_cold_rc_low | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 19.316 mV | at most 100 | met on the schematic |
+| ss_cold_rc_low | comparator |  | Clock to comp for an input 10 uV beyond the trip point after a decision of the opposite sign, against the controller's comp input delay, schematic | 1.6308 ns | at most 2.4 | met on the schematic |
+| ss_cold_rc_low | trim | t_release 2.005e-08, t_done 4.2011e-07, trim_cycles 51.207, bit_6 1.71, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, bit_now 0..1.71, comp_now -1.0823e-05..1.71, diff_search 7.9899e-05, diff_step 0.0076432, decision -4.5024e-05..1.71, top_gain 0.75633, offset_trimmed_uv 8.8633, offset_untrimmed_mv 0.014772 | Trim search complete after reset release, on transistors | 51.207 cycles | at most 64 | met on the schematic |
+| ss_cold_rc_low | ripple | settled_p 0.89693, settled_c 0.59568, settled_n 0.30812, value_p 0.89654..0.89693, value_n 0.30812..0.30831, warmup_move_uv 2.2, value -0.3048..0.21731, ripple_uv 212.7, ripple_worst_uv 304.5, v_first 0.00043367, v_second -0.21733, lsb_uv 850.63, top_error_lsb 0.047729 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 212.7 uV | at most 586 | met on the schematic |
+| ss_cold_rc_low | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 304.5 uV | at most 586 | met on the schematic |
+| ss_cold_rc_low | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.047729 LSB | at most 0.1 | met on the schematic |
+| ff_hot_rc_high | stability | idd_ua 1274, err_900_uv 5644.3, err_600_uv 8670, err_300_uv 5668.4, ugf_900_hz 1.8268e+06, lag_900_deg 89.325, pm_900_deg 90.675, loop_gain_900 53.032, ugf_600_hz 1.5457e+06, lag_600_deg 89.821, pm_600_deg 90.179, loop_gain_600 27.418, ugf_300_hz 1.1314e+06, lag_300_deg 88.015, pm_300_deg 91.985, loop_gain_300 25.971 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.675 deg | at least 60 | met |
+| ff_hot_rc_high | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.179 deg | at least 60 | met |
+| ff_hot_rc_high | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 91.985 deg | at least 60 | met |
+| ff_hot_rc_high | trimdac | range_mv 47.646, step_uv 756.41, dnl_uv 32.588, half_step_uv 383.21, half_fraction 0.50661 | Trim DAC range, the smaller of the two ends about the mid code | 47.646 mV | at least 30 | met on the schematic |
+| ff_hot_rc_high | noise | t_start 8.9217e-09, t_end 9.4129e-09, v_end 0.56368, noise_uv 147.5 | Comparator input-referred noise, rms, estimated from .noise | 147.5 uV | at most 350 | met on the schematic |
+| ff_hot_rc_high | comparator | decision_high 7.4117e-09..1.89, decision_low 2.4611e-05..1.89, diff_before 6.4914e-05, diff_after 0.0092614, cm_ref 0.59276..0.59282, cm_max 0.61355..0.61601, cm_min 0.59254..0.59259, clock_fall 3.2303e-08, comp_fall 3.3028e-08..3.3046e-08, clock_rise 5.574e-08, comp_rise 5.6515e-08..5.6527e-08, top_gain 0.83605, cm_kick_mv 23.194, input_after_high_uv 25.31, input_after_low_uv 2.4494, hysteresis_uv 22.861, min_input_uv 25.31, decision_fall_ns 0.72524, decision_rise_ns 0.77443, decision_ns 0.77443, move_small_fall_ns 0.74296, move_small_rise_ns 0.78709, move_small_ns 0.78709 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 25.31 uV | at most 293 | met on the schematic |
+| ff_hot_rc_high | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 22.861 uV | at most 117 | met on the schematic |
+| ff_hot_rc_high | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 23.194 mV | at most 100 | met on the schematic |
+| ff_hot_rc_high | comparator |  | Clock to comp for an input 10 uV beyond the trip point after a decision of the opposite sign, against the controller's comp input delay, schematic | 0.78709 ns | at most 2.4 | met on the schematic |
+| ff_hot_rc_high | trim | t_release 2.005e-08, t_done 4.2011e-07, trim_cycles 51.208, bit_6 1.89, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, bit_now 0..1.89, comp_now 1.7804e-05..1.89, diff_search 0.0012706, diff_step 0.0081682, decision 1.6568e-05..1.8901, top_gain 0.68976, offset_trimmed_uv 35.027, offset_untrimmed_mv 0.040415 | Trim search complete after reset release, on transistors | 51.208 cycles | at most 64 | met on the schematic |
+| ff_hot_rc_high | ripple | settled_p 0.90564, settled_c 0.59128, settled_n 0.30566, value_p 0.90524..0.90564, value_n 0.30566..0.30621, warmup_move_uv 8.9, value -0.34749..0.2522, ripple_uv 451.4, ripple_worst_uv 642.45, v_first 0.00049443, v_second -0.25216, lsb_uv 986.95, top_error_lsb 0.071858 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 451.4 uV | at most 586 | met on the schematic |
+| ff_hot_rc_high | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 642.45 uV | at most 586 | missed on the schematic |
+| ff_hot_rc_high | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.071858 LSB | at most 0.1 | met on the schematic |
+| sf | stability | idd_ua 1354.4, err_900_uv 1358.7, err_600_uv 7198.2, err_300_uv 5962.3, ugf_900_hz 2.4725e+06, lag_900_deg 89.242, pm_900_deg 90.758, loop_gain_900 48.328, ugf_600_hz 1.8981e+06, lag_600_deg 89.98, pm_600_deg 90.02, loop_gain_600 27.667, ugf_300_hz 1.4537e+06, lag_300_deg 88.324, pm_300_deg 91.676, loop_gain_300 29.674 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.758 deg | at least 60 | met |
+| sf | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.02 deg | at least 60 | met |
+| sf | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 91.676 deg | at least 60 | met |
+| sf | trimdac | range_mv 34.551, step_uv 548.64, dnl_uv 21.258, half_step_uv 269.32, half_fraction 0.49088 | Trim DAC range, the smaller of the two ends about the mid code | 34.551 mV | at least 30 | met on the schematic |
+| sf | noise | t_start 8.9156e-09, t_end 9.8185e-09, v_end 0.58627, noise_uv 91.992 | Comparator input-referred noise, rms, estimated from .noise | 91.992 uV | at most 350 | met on the schematic |
+| sf | comparator | decision_high 2.0149e-08..1.8, decision_low 7.0855e-07..1.8, diff_before -1.0598e-05, diff_after 0.008746, cm_ref 0.59324..0.59337, cm_max 0.60639..0.60774, cm_min 0.59308..0.59321, clock_fall 3.2303e-08, comp_fall 3.3483e-08..3.3539e-08, clock_rise 5.574e-08, comp_rise 5.6986e-08..5.7041e-08, top_gain 0.79605, cm_kick_mv 14.461, input_after_high_uv 10.106, input_after_low_uv 6.9965, hysteresis_uv 3.1096, min_input_uv 10.106, decision_fall_ns 1.1803, decision_rise_ns 1.2456, decision_ns 1.2456, move_small_fall_ns 1.2365, move_small_rise_ns 1.3008, move_small_ns 1.3008 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 10.106 uV | at most 293 | met on the schematic |
+| sf | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 3.1096 uV | at most 117 | met on the schematic |
+| sf | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 14.461 mV | at most 100 | met on the schematic |
+| sf | comparator |  | Clock to comp for an input 10 uV beyond the trip point after a decision of the opposite sign, against the controller's comp input delay, schematic | 1.3008 ns | at most 2.4 | met on the schematic |
+| sf | trim | t_release 2.005e-08, t_done 4.2011e-07, trim_cycles 51.207, bit_6 1.8, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, bit_now 0..1.8, comp_now -2.8606e-05..1.8, diff_search 0.00079045, diff_step 0.0079051, decision -4.703e-06..1.8001, top_gain 0.71147, offset_trimmed_uv 8.3375, offset_untrimmed_mv 0.013896 | Trim search complete after reset release, on transistors | 51.207 cycles | at most 64 | met on the schematic |
+| sf | ripple | settled_p 0.89864, settled_c 0.59281, settled_n 0.30596, value_p 0.89821..0.89864, value_n 0.30596..0.30623, warmup_move_uv 1.6, value -0.32763..0.2352, ripple_uv 271.1, ripple_worst_uv 369.48, v_first 0.00046611, v_second -0.23521, lsb_uv 920.59, top_error_lsb 0.0032588 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 271.1 uV | at most 586 | met on the schematic |
+| sf | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 369.48 uV | at most 586 | met on the schematic |
+| sf | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.0032588 LSB | at most 0.1 | met on the schematic |
+| fs | stability | idd_ua 1285.4, err_900_uv 3337.8, err_600_uv 5518.4, err_300_uv 8330.8, ugf_900_hz 2.3388e+06, lag_900_deg 89.471, pm_900_deg 90.529, loop_gain_900 55.138, ugf_600_hz 1.7883e+06, lag_600_deg 89.69, pm_600_deg 90.31, loop_gain_600 25.462, ugf_300_hz 1.3826e+06, lag_300_deg 87.93, pm_300_deg 92.07, loop_gain_300 24.778 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.529 deg | at least 60 | met |
+| fs | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.31 deg | at least 60 | met |
+| fs | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 92.07 deg | at least 60 | met |
+| fs | trimdac | range_mv 45.244, step_uv 718.35, dnl_uv 33.051, half_step_uv 354.17, half_fraction 0.49304 | Trim DAC range, the smaller of the two ends about the mid code | 45.244 mV | at least 30 | met on the schematic |
+| fs | noise | t_start 8.9295e-09, t_end 9.5441e-09, v_end 0.73478, noise_uv 121.55 | Comparator input-referred noise, rms, estimated from .noise | 121.55 uV | at most 350 | met on the schematic |
+| fs | comparator | decision_high -2.5671e-09..1.8, decision_low 7.0991e-06..1.8, diff_before -3.5312e-05, diff_after 0.0088014, cm_ref 0.58422..0.58518, cm_max 0.60677..0.61595, cm_min 0.58402..0.58498, clock_fall 3.2303e-08, comp_fall 3.3166e-08..3.3199e-08, clock_rise 5.574e-08, comp_rise 5.6664e-08..5.6713e-08, top_gain 0.80334, cm_kick_mv 31.716, input_after_high_uv 32.165, input_after_low_uv 32.165, hysteresis_uv 0, min_input_uv 32.165, decision_fall_ns 0.8628, decision_rise_ns 0.92378, decision_ns 0.92378, move_small_fall_ns 0.89616, move_small_rise_ns 0.97252, move_small_ns 0.97252 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 32.165 uV | at most 293 | met on the schematic |
+| fs | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 0 uV | at most 117 | met on the schematic |
+| fs | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 31.716 mV | at most 100 | met on the schematic |
+| fs | comparator |  | Clock to comp for an input 10 uV beyond the trip point after a decision of the opposite sign, against the controller's comp input delay, schematic | 0.97252 ns | at most 2.4 | met on the schematic |
+| fs | trim | t_release 2.005e-08, t_done 4.2011e-07, trim_cycles 51.208, bit_6 1.8, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, bit_now 0..1.8, comp_now 6.922e-07..1.8, diff_search 0.00049743, diff_step 0.0079528, decision -6.1359e-05..1.8001, top_gain 0.74554, offset_trimmed_uv 32.035, offset_untrimmed_mv 0.014561 | Trim search complete after reset release, on transistors | 51.208 cycles | at most 64 | met on the schematic |
+| fs | ripple | settled_p 0.90334, settled_c 0.59448, settled_n 0.30832, value_p 0.903..0.90334, value_n 0.30832..0.30872, warmup_move_uv 0.9, value -0.33029..0.23781, ripple_uv 356.3, ripple_worst_uv 522.66, v_first 0.00047, v_second -0.23777, lsb_uv 930.61, top_error_lsb 0.10513 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 356.3 uV | at most 586 | met on the schematic |
+| fs | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 522.66 uV | at most 586 | met on the schematic |
+| fs | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.10513 LSB | at most 0.1 | missed on the schematic |
