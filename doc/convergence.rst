@@ -252,23 +252,30 @@ so a tenth of its margin applies.
 
 The ripple bench was rerun at ff_hot, where ``dac_settling`` has the least
 margin, with ``make converge``'s script (``tclsh scripts/converge.tcl
-build/converge_ff ff_hot 2 ripple``): its own settings, then a 0.5 ns cap,
-reltol 2.5e-4 and trtol 0.5, both nominal with the extracted reference core.
+build/converge19 ff_hot 2 ripple``): its own settings, then a 0.5 ns cap,
+reltol 2.5e-4 and trtol 0.5, both nominal with the extracted reference core,
+with the resized buffers and the bench that measures against the
+references' idle values after ten warm-up conversions (the circuits and
+benches of commit b8aadad).
 
 =====================  ===========  ===========  ==========  ==============
 Figure                 Own          Tighter      Allowed     Result
 =====================  ===========  ===========  ==========  ==============
-``ripple_uv``          201.5        200.6        38.5        converged
-``ripple_worst_uv``    502.2        468.9        8.4         moved
-``top_error_lsb``      0.0841       0.0748       0.0016      moved
+``ripple_uv``          244.2        241.6        34.2        converged
+``ripple_worst_uv``    432.5        410.9        15.4        moved
+``top_error_lsb``      0.0825       0.0784       0.0017      moved
+``warmup_move_uv``     2.2          2.1          5%          converged
 =====================  ===========  ===========  ==========  ==============
 
-Both moved figures fall with the tighter settings, so the bench's own
-settings overstate them. The bench is not
-converged at ff_hot, and stands in ``signoff/pending``
-(``ripple_converge``). No such run was made with the comparator before
-this one at ff_hot, so whether the step or the comparator brought the move
-is not known.
+Both moved figures fall with the tighter settings, as they did with the
+buffers before, so the bench's own settings overstate them. The bench is
+not converged at ff_hot, and stands in ``signoff/pending``
+(``ripple_converge``). A like pair of runs at ss_cold, where
+``ripple_worst`` has the least margin, was started and stopped before it
+finished, so the bench is not shown converged there either.
+
+The tt rows of the table above were made before the bench measured against
+the references' idle values and before the buffers were resized.
 
 Choices of method and step
 --------------------------

@@ -161,9 +161,9 @@ lean trim bank: the trim bench held, and that comparator's
 tree, the comparator bench was rerun this way at ss_cold, where its
 decisions are slowest, and converged (`move_small_ns` 1.628 against
 1.690 ns). The ripple bench at ff_hot, where `dac_settling` has the least
-margin, did not: `ripple_worst_uv` fell from 502 to 469 uV and
-`top_error_lsb` from 0.084 to 0.075 LSB with the tighter settings (see
-`doc/convergence.rst`; open in `signoff/pending`). `adc`, `agreement` and
+margin, did not: `ripple_worst_uv` fell from 432 to 411 uV and
+`top_error_lsb` from 0.083 to 0.078 LSB with the tighter settings, while
+`ripple_uv` held (see `doc/convergence.rst`; open in `signoff/pending`). `adc`, `agreement` and
 `trim` were not rerun this way. The gate-level bench is not converged at any setting that fits its
 time allowance, and stands open in `signoff/pending`.
 
