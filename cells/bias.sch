@@ -49,10 +49,10 @@ C {lab_pin.sym} 920 -70 0 0 {name=l25 lab=pbias}
 C {lab_pin.sym} 880 -100 0 0 {name=l26 lab=pbias}
 C {lab_pin.sym} 920 -130 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 920 -100 0 0 {name=l28 lab=vdd}
-T {diode for the 530 uA tail, 1 finger against 116} 960 -110 0 0 0.2 0.2 {}
+T {diode for the 570 uA tail, 1 finger against 116} 960 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=M4 L=1 W=20 nf=8 mult=1 ad=2.9 as=3.625 pd=22.32 ps=27.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -70 0 0 {name=l29 lab=pbias_vcm}
 C {lab_pin.sym} 1780 -100 0 0 {name=l30 lab=pbias_vcm}
 C {lab_pin.sym} 1820 -130 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1820 -100 0 0 {name=l32 lab=vdd}
-T {diode for the 60 uA vcm tail, 8 fingers against 116} 1860 -110 0 0 0.2 0.2 {}
+T {diode for the 70 uA vcm tail, 8 fingers against 116} 1860 -110 0 0 0.2 0.2 {}

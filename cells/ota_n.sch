@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=mirror}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
-T {LVT pair at 0.2 uA/um, near weak inversion, gm 8 mS at 335 uA, tail node 0.33 V at ss_cold} 60 -10 0 0 0.2 0.2 {}
+T {LVT pair at 0.2 uA/um, near weak inversion, gm 7.8 mS at 325 uA, tail node 0.33 V at ss_cold} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M2 L=0.5 W=1600 nf=64 mult=1 ad=232 as=239.25 pd=1618.56 ps=1669.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=inn}
@@ -39,4 +39,4 @@ C {lab_pin.sym} 470 170 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 430 200 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 470 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 470 200 0 0 {name=l20 lab=vss}
-T {tail 670 uA, 136 fingers against the 4-finger diode} 510 190 0 0 0.2 0.2 {}
+T {tail 650 uA, 136 fingers against the 4-finger diode} 510 190 0 0 0.2 0.2 {}

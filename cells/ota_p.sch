@@ -15,13 +15,13 @@ C {lab_pin.sym} 470 -170 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} 430 -200 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 470 -230 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 470 -200 0 0 {name=l4 lab=vdd}
-T {tail, 116 fingers of 2.5 um, 530 uA from pbias or 60 uA from pbias_vcm} 510 -210 0 0 0.2 0.2 {}
+T {tail, 116 fingers of 2.5 um, 570 uA from pbias or 70 uA from pbias_vcm} 510 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=2000 nf=80 mult=1 ad=290 as=297.25 pd=2023.2 ps=2073.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l5 lab=mirror}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vdd}
-T {LVT pair at 0.13 uA/um, gm 4.4 mS at 265 uA, L=1 because short LVT PMOS has poor ro and more offset} 60 -10 0 0 0.2 0.2 {}
+T {LVT pair at 0.14 uA/um, gm 4.6 mS at 285 uA, L=1 because short LVT PMOS has poor ro and more offset} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M2 L=1 W=2000 nf=80 mult=1 ad=290 as=297.25 pd=2023.2 ps=2073.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 30 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=inn}

@@ -7,7 +7,7 @@ xbias vdd vss nbias pbias pbias_vcm bias
 
 * unity-gain buffers
 * Both ota_p copies are the same cell. The bias cell gives the vcm copy its own
-* gate voltage (pbias_vcm), so its tail runs at 60 uA instead of 530 uA. vcm
+* gate voltage (pbias_vcm), so its tail runs at 70 uA instead of 570 uA. vcm
 * moves both top plates alike, so its buffer gets the least current.
 x900 vdd vss ref900 vrefp vrefp nbias ota_n
 x600 vdd vss ref600 vcm vcm pbias_vcm ota_p

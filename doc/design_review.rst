@@ -352,7 +352,7 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
        and 895 uV (160 after 0), since 1/gm carries each conversion's droop
        into the next.
      - Serious
-     - Outer tails of 670 and 530 uA, wider pairs, 477 pF decaps.
+     - Outer tails of 650 and 570 uA, wider pairs, 477 pF decaps.
      - ``ref_ripple``, ``ripple_worst``.
    * - F1
      - An NMOS-input StrongARM at the 0.6 V common mode: at ss_cold the lvt

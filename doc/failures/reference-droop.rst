@@ -65,11 +65,11 @@ gives up current, since vcm moves both top plates alike:
 ======================  ========================  ========================
 Device                  Was                       Now
 ======================  ========================  ========================
-ota_n tail              400 uA                    670 uA (tt)
-ota_n pair              200/0.5                   1600/0.5, gm 8.0 mS
+ota_n tail              400 uA                    650 uA (tt)
+ota_n pair              200/0.5                   1600/0.5, gm 7.8 mS
 ota_n mirror            40/1                      80/1
-ota_p tail              400 uA, vcm copy 150 uA   530 uA, vcm copy 60 uA
-ota_p pair              1000/1                    2000/1, gm 4.4 mS
+ota_p tail              400 uA, vcm copy 150 uA   570 uA, vcm copy 70 uA
+ota_p pair              1000/1                    2000/1, gm 4.6 mS
 ota_p mirror            200/1                     400/1
 outer decaps            100 units, 367 pF         130 units, 477 pF
 ======================  ========================  ========================

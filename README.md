@@ -100,8 +100,8 @@ The reference buffers draw 1.32 mA at tt (`stability.idd_ua` on the
 extracted core), most of the 2.90 mW, which leaves power 3% under its limit.
 Under continuous conversion vrefp and vrefn sit away from their idle levels
 by the DAC's average current times 1/gm of their input pairs, and that
-droop sets most of the ripple, so the outer two buffers run at 670 and
-530 uA (datasheet, section References). The ripple rows take the top-plate
+droop sets most of the ripple, so the outer two buffers run at 650 and
+570 uA (datasheet, section References). The ripple rows take the top-plate
 error against the references' idle values after ten warm-up conversions
 about mid scale.
 

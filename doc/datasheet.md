@@ -116,9 +116,9 @@ drawn (`doc/refbuf_layout.rst`).
 
 | Reference | Tail at tt | Input pair, each side | Decap |
 |---|---|---|---|
-| vrefp, 900 mV | 670 uA | 1600/0.5 | 130 units, 477 pF |
-| vcm, 600 mV | 60 uA | 2000/1 | 14 units, 51 pF |
-| vrefn, 300 mV | 530 uA | 2000/1 | 130 units, 477 pF |
+| vrefp, 900 mV | 650 uA | 1600/0.5 | 130 units, 477 pF |
+| vcm, 600 mV | 70 uA | 2000/1 | 14 units, 51 pF |
+| vrefn, 300 mV | 570 uA | 2000/1 | 130 units, 477 pF |
 
 Every conversion takes charge from vrefp and returns charge into vrefn.
 Below its loop's unity gain a buffer's output impedance is 1/gm of its
