@@ -30,8 +30,10 @@ the long records such as the SNDR. The datasheet is `doc/datasheet.md`.
 
 The figures below were made by `make test` (through `.ci/run`, with an
 empty HOME) on a clean clone of commit b8aadad, which ran `signoff run` on
-`signoff/sar.toml` and `signoff/refbuf.toml` side by side. The commits
-after it change the documents, the curves and the pending list only. The reference
+`signoff/sar.toml` and `signoff/refbuf.toml` side by side. A second such
+run, of commit 92d0135, which adds a fix to the crossed-corner table script
+and its tests, gave exactly the same figures. The commits after it change
+comments, the documents and the pending list only. The reference
 ripple, settling and stability rows run on the extracted reference core
 (capacitance only) with the schematic DAC and comparator. The whole-ADC
 benches (`adc`, `adc_gates`, `agreement`) also hold the extracted reference
@@ -189,9 +191,11 @@ machine's speed does: two runs of one earlier tree took 36 and 21 minutes.
 | `signoff/refbuf.toml`, whole run | 1 | under 1 |
 
 The whole `.ci/run` took 34 minutes (2,042 s), inside the 45-minute bound
-and over the 30-minute aim. The ripple bench now runs fourteen conversions
-on a core of 964 extracted MOS devices, and takes as long as the three adc
-runs. The costs stand in `signoff/pending`.
+and over the 30-minute aim. The second run, of 92d0135, took 46 minutes
+(2,732 s), with adc and ripple at 28 to 32 minutes a run; one more
+simulation shared the cores during its first ten minutes. The ripple bench
+now runs fourteen conversions on a core of 964 extracted MOS devices, and
+takes as long as the three adc runs. The costs stand in `signoff/pending`.
 
 ## Getting started
 
@@ -207,8 +211,8 @@ make        # netlists, controller views, the drawn reference core, and one typi
 make test   # everything from source, the measurement tests, signoff on both configurations side by side, the pending list
 ```
 
-`make test` (through `.ci/run`) was run on a fresh clone of commit b8aadad
-with an empty HOME and gave the results above. `make` was last run on its
+`make test` (through `.ci/run`) was run on fresh clones of commits b8aadad
+and 92d0135 with an empty HOME and gave the results above. `make` was last run on its
 own on a fresh clone of commit c8a6585, where it took 60 minutes, most of it
 the typical whole-ADC run; its `adc` run is the one that `make test` also
 makes.

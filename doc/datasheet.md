@@ -145,7 +145,8 @@ sample. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, R and C
 high) and ff_hot (1.89 V, 85 C, R and C low).
 
 All figures below come from `make test` on a clean clone of commit b8aadad
-(`.ci/run`, which runs `signoff run` on both configurations). Offsets are
+(`.ci/run`, which runs `signoff run` on both configurations), and a second
+run of commit 92d0135 gave the same figures. Offsets are
 the worst of 20 fixed-seed mismatch samples at each corner, and SNDR the
 worst of four. The whole-ADC and trim benches read `comp` t_comp before the
 falling edge, as the routed controller's registers take it.
