@@ -68,14 +68,20 @@ proc sweep_folder {} {
     return $outdir
 }
 
+# The written table's lines below its six lines of heading
+proc table_lines {path} {
+    set fh [open $path]
+    set lines [lrange [split [string trim [read $fh]] \n] 6 end]
+    close $fh
+    return $lines
+}
+
 test write-missed-row "a run that missed a row is tabulated with its status and counted as missed, not as not run" -body {
     set outdir [sweep_folder]
     set path [file join [temporaryDirectory] sweep.md]
     set counts [crossed::write_table $path $outdir {sf fs ff} ripple \
         [dict create {sf ripple} 0 {fs ripple} 1 {ff ripple} 1]]
-    set fh [open $path]
-    set lines [lrange [split [string trim [read $fh]] \n] 6 end]
-    close $fh
+    set lines [table_lines $path]
     list $counts [lmap line $lines {lindex [split $line |] end-1}]
 } -cleanup {
     file delete -force $outdir $path
@@ -85,9 +91,7 @@ test write-figures "each tabulated run keeps the figures of its own corner" -bod
     set outdir [sweep_folder]
     set path [file join [temporaryDirectory] sweep.md]
     crossed::write_table $path $outdir {fs sf} ripple [dict create {sf ripple} 0 {fs ripple} 1]
-    set fh [open $path]
-    set lines [lrange [split [string trim [read $fh]] \n] 6 end]
-    close $fh
+    set lines [table_lines $path]
     lmap line $lines {string trim [lindex [split $line |] 3]}
 } -cleanup {
     file delete -force $outdir $path
