@@ -6,6 +6,7 @@ guelder-sar reference ripple: a fixed SAR sequence, against references held at t
 .csparam first_clock={first_clock}
 .csparam conversions={conversions}
 .csparam pair_first={pair_first}
+.csparam zero={zero}
 .csparam worst={worst}
 .csparam half={vdd/2}
 
@@ -179,15 +180,23 @@ while j < conversions
 end
 print warmup_move_uv
 
-* top-plate difference at the decisions of the mid-scale pair and of the
-* conversion at code 160 after code 0
-let pairs = vector(3)
+* top-plate difference at the decisions of the measured conversions: the
+* mid-scale pair after the warm-up, code 160 after code 0, code 0 after
+* 1000000000, and the first four conversions, the mid-scale pair from the
+* start of conversion. The third run compares the first three alone.
+let measured = 8
+let pairs = vector(measured)
 let pairs[0] = pair_first
 let pairs[1] = pair_first + 1
 let pairs[2] = worst
-let first = vector(30)
+let pairs[3] = zero
+let pairs[4] = 0
+let pairs[5] = 1
+let pairs[6] = 2
+let pairs[7] = 3
+let first = vector(10*measured)
 let m = 0
-while m < 3
+while m < measured
   let start = first_clock + 16*pairs[m]
   let i = 1
   while i <= 10
@@ -219,7 +228,9 @@ let top_wave = v(topn) - v(topp)
 let m = 0
 let ripple_uv = 0
 let ripple_worst_uv = 0
-while m < 3
+let ripple_zero_uv = 0
+let ripple_start_uv = 0
+while m < tran1.measured
   let start = tran1.first_clock + 16*tran1.pairs[m]
   let i = 1
   while i <= 10
@@ -232,9 +243,20 @@ while m < 3
       if error_uv > ripple_uv
         let ripple_uv = error_uv
       end
-    else
+    end
+    if m eq 2
       if error_uv > ripple_worst_uv
         let ripple_worst_uv = error_uv
+      end
+    end
+    if m eq 3
+      if error_uv > ripple_zero_uv
+        let ripple_zero_uv = error_uv
+      end
+    end
+    if m > 3
+      if error_uv > ripple_start_uv
+        let ripple_start_uv = error_uv
       end
     end
     let i = i + 1
@@ -243,6 +265,8 @@ while m < 3
 end
 print ripple_uv
 print ripple_worst_uv
+print ripple_zero_uv
+print ripple_start_uv
 
 let t_end = (tran1.first_clock + 16*tran1.conversions + 1)*tran1.tper
 

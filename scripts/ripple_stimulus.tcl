@@ -12,13 +12,16 @@ file mkdir $folder
 
 # Warm-up about mid scale, as the ADC converts continuously, until the
 # references stop moving from one conversion to the next; then the measured
-# mid-scale pair, 0111111111 and 1000000000, then code 0 before the upper side
-# of the 159/160 transition.
+# mid-scale pair, 0111111111 and 1000000000, then code 0, whose upper bits
+# all go one way, then the upper side of the 159/160 transition. The first
+# four warm-up conversions are the mid-scale pair from the start of
+# conversion, and are measured too.
 set warmup 10
 set codes {}
 for {set k 0} {$k < $warmup / 2} {incr k} { lappend codes 511 512 }
 lappend codes 511 512 0 160
 set pair_first $warmup
+set zero [expr {$warmup + 2}]
 set worst [expr {$warmup + 3}]
 set first_clock 4
 set period 7.8125e-9
@@ -106,7 +109,7 @@ for {set k 1} {$k < [llength $codes]} {incr k} {
 
 set fh [open [file join $folder ripple_stimulus.spice] w]
 puts $fh "* ripple bench stimulus, written by scripts/ripple_stimulus.tcl"
-puts $fh ".param first_clock=$first_clock conversions=[llength $codes] pair_first=$pair_first worst=$worst"
+puts $fh ".param first_clock=$first_clock conversions=[llength $codes] pair_first=$pair_first zero=$zero worst=$worst"
 puts $fh "vinp inp_src 0 pwl([join [lmap value $points_p {format %.6e $value}]])"
 puts $fh "vinn inn_src 0 pwl([join [lmap value $points_n {format %.6e $value}]])"
 close $fh
