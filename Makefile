@@ -62,7 +62,7 @@ function_mismatch: views
 	signoff sim -j $(MISMATCH_WORKERS) signoff/sar.toml adc --corner tt --samples 4 --out build/function_mismatch
 
 # each block's shortest bench at the crossed corners, outside CI
-CROSSED_CORNERS ?= ff_hot_lowv,ss_cold_rc_low,ff_hot_rc_high,sf,fs
+CROSSED_CORNERS ?= ff_hot_lowv,ss_cold_rc_low,ff_hot_rc_high,sf,fs,ss_hot_lowv_rc_high
 CROSSED_BENCHES ?= stability,trimdac,noise,comparator,trim,ripple,adc
 CROSSED_WORKERS ?= 8
 crossed: views

@@ -111,24 +111,33 @@ proc plots::write_data {path rows} {
     close $fh
 }
 
-# top-plate error at each decision, references moving against held
+# top-plate error at each decision, references moving against held. The
+# bench numbers its measured conversions: 0 and 1 the mid-scale pair after
+# the warm-up, 2 code 160 after code 0, 3 code 0 after 1000000000, and 4 to
+# 7 the first four conversions.
 proc plots::ripple {spec out} {
     variable data
-    lassign [worst_run $spec ripple ripple_worst_uv 1] folder worst
+    lassign [worst_run $spec ripple ripple_zero_uv 1] folder worst
     set rows [rows [read_log [log_of $folder]] decision_error 3]
-    set mid {}
-    set hard {}
+    set curves [dict create mid {} hard {} zero {} start {}]
     foreach row $rows {
-        lassign $row pair decision error
-        set pair [expr {int($pair)}]
-        if {$pair == 2} {
-            lappend hard [list [expr {int($decision)}] $error]
-        } else {
-            lappend mid [list [expr {10*$pair + int($decision)}] $error]
+        lassign $row conversion decision error
+        set conversion [expr {int($conversion)}]
+        set decision [expr {int($decision)}]
+        switch $conversion {
+            0 - 1 { dict lappend curves mid [list [expr {10*$conversion + $decision}] $error] }
+            2 { dict lappend curves hard [list $decision $error] }
+            3 { dict lappend curves zero [list $decision $error] }
+            4 - 5 - 6 - 7 { dict lappend curves start [list [expr {10*($conversion - 4) + $decision}] $error] }
+            default { error "unexpected conversion $conversion in the ripple log" }
         }
     }
-    write_data [file join $data ripple_hard.dat] $hard
-    write_data [file join $data ripple_mid.dat] $mid
+    dict for {name points} $curves {
+        if {![llength $points]} {
+            error "no decisions of the $name conversions in the ripple log"
+        }
+        write_data [file join $data ripple_$name.dat] $points
+    }
     set corner [file tail $folder]
     gnuplot [string map [list @OUT@ [file join $out ripple.png] @DIR@ $data @CORNER@ $corner] {
         set terminal pngcairo noenhanced size 640,400 font ",10"
@@ -137,13 +146,15 @@ proc plots::ripple {spec out} {
         set ylabel "top-plate error (uV)"
         set title "Reference ripple at each decision, @CORNER@"
         set grid
-        set key at graph 0.98, graph 0.3 right
-        set yrange [-700:700]
+        set key bottom right
+        set yrange [-1000:700]
         set arrow from graph 0, first 586 to graph 1, first 586 nohead dt 2
         set arrow from graph 0, first -586 to graph 1, first -586 nohead dt 2
         set label "LSB/2" at graph 0.02, first 620
-        plot "@DIR@/ripple_hard.dat" using 1:2 with linespoints pt 7 title "code 160 after code 0", \
-             "@DIR@/ripple_mid.dat" using 1:2 with linespoints pt 5 title "mid-scale pair (decisions 1 to 20)"
+        plot "@DIR@/ripple_start.dat" using 1:2 with linespoints pt 4 title "first four conversions, mid-scale pair (decisions 1 to 40)", \
+             "@DIR@/ripple_mid.dat" using 1:2 with linespoints pt 5 title "mid-scale pair after warm-up (decisions 1 to 20)", \
+             "@DIR@/ripple_hard.dat" using 1:2 with linespoints pt 7 title "code 160 after code 0", \
+             "@DIR@/ripple_zero.dat" using 1:2 with linespoints pt 9 title "code 0 after 1000000000"
     }]
     return [list $corner $worst]
 }
