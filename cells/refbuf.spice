@@ -21,13 +21,4 @@ xdecap900 vrefp vss decap m=130
 xdecap600 vcm vss decap m=14
 xdecap300 vrefn vss decap m=130
 
-* input filters, 51 pF each
-* Each input sits behind the reference source's impedance (100 kohm in the
-* benches). Without a filter the pair's Cgs couples the tail's step at the
-* start of conversion onto it, and vrefp then droops past its steady value
-* for the three or four conversions that the input takes to recover.
-xfilt900 ref900 vss decap m=14
-xfilt600 ref600 vss decap m=14
-xfilt300 ref300 vss decap m=14
-
 .ends refbuf

@@ -2,11 +2,10 @@ Reference core layout
 =====================
 
 The reference core (``refbuf``) is the only drawn part of guelder-sar. It
-holds the bias, the three unity-gain OTAs, their MIM decaps and a MIM filter
-on each reference input, and it is drawn by one Magic Tcl script,
-``layout/refbuf.tcl``. ``make layout`` runs it in batch with the kit's
-magicrc and writes ``build/layout/refbuf.gds``, and ``make layout_picture``
-draws the picture below from that GDS.
+holds the bias, the three unity-gain OTAs and their MIM decaps, and it is
+drawn by one Magic Tcl script, ``layout/refbuf.tcl``. ``make layout`` runs it
+in batch with the kit's magicrc and writes ``build/layout/refbuf.gds``, and
+``make layout_picture`` draws the picture below from that GDS.
 
 .. image:: refbuf_layout.png
    :width: 80%
@@ -17,36 +16,24 @@ below them show.
 Floorplan
 ---------
 
-The three output decap arrays are stacked: the 900 mV array on top, the
-600 mV array in the middle row and the 300 mV array at the bottom. Each OTA
-sits in a column along the east edge, beside its own array, and its output is
-strapped into the array's M4 on that side. The DAC connects along the east
-edge. The bias (the res_high_po string and the diode devices) sits west of
-the 600 mV array, between the two large arrays and away from the DAC, and its
-three gate lines run east in M2 below the middle row.
+The three decap arrays are stacked: the 900 mV array on top, the 600 mV array
+in the middle row and the 300 mV array at the bottom. Each OTA sits in a
+column along the east edge, beside its own array, and its output is strapped
+into the array's M4 on that side. The DAC connects along the east edge. The
+bias (the res_high_po string and the diode devices) sits west of the 600 mV
+array, between the two large arrays and away from the DAC, and its three gate
+lines run east in M2 below the middle row.
 
-The input filters form a row along the north edge, above the vdd strip, with
-the 300, 600 and 900 mV arrays from west to east. Each filter's M4 sheet
-drops on a tab into a 12 um channel below the row and runs east as a 1.5 um
-M4 line, then down the east edge in M3 to its input stub. In the channel the
-lines have vss on M3 below and on M5 above, and that M3 also carries the
-row's vss under the vdd strip to the 900 mV array. The lines are stacked so
-that no tab crosses another line, with the eastern array's line nearest the
-row. On the way down, the ref600 and ref300 lines pass under the vrefp strap
-and ref300 also under the vcm strap, each across its 20 um width only. The
-inputs carry no current, so the length of these lines does not matter.
-
-The core is 705 x 666 um, 0.470 mm2 by the LVS figure ``refbuf.area_um2``
-(469,530 um2). The plan estimated 0.19 mm2. Most of the difference is the
-outer two arrays of 130 units each, which hold the worst-code ripple under
-continuous conversion together with the buffers' gm (failure notes
-"Worst-case ripple at ff_hot" and "References droop under continuous
-conversion"). The rest is the filter row with its channel (83 um of the
-core's height, 0.059 mm2), the OTA column (about 90 um wide) and the middle
-row, whose 14 units leave room west of them for the bias. The three OTAs
-fill most of the column's height: the 300 mV one from y = 5 to 168 um, the
-600 mV one from 240 to 403 um and the 900 mV one from 420 to 517 um. The
-pbias_vcm and nbias lines enter the column in the gaps between them.
+The core is 705 x 583 um, 0.411 mm2 by the LVS figure ``refbuf.area_um2``.
+The plan estimated 0.19 mm2. Most of the difference is the outer two arrays
+of 130 units each, which hold the worst-code ripple under continuous
+conversion together with the buffers' gm (failure notes "Worst-case ripple
+at ff_hot" and "References droop under continuous conversion"). The rest is
+the OTA column (about 90 um wide) and the middle row, whose 14 units leave
+room west of them for the bias. The three OTAs fill most of the column's
+height: the 300 mV one from y = 5 to 168 um, the 600 mV one from 240 to
+403 um and the 900 mV one from 420 to 517 um. The pbias_vcm and nbias lines
+enter the column in the gaps between them.
 
 .. list-table::
    :header-rows: 1
@@ -62,8 +49,7 @@ pbias_vcm and nbias lines enter the column in the gaps between them.
      - east edge, beside each OTA
    * - vdd
      - M5
-     - a 17 um strip across the core below the filter row, and the whole OTA
-       column
+     - north edge, and the whole OTA column
    * - vss
      - M5
      - over the arrays and the bias, labelled on the west edge
@@ -74,11 +60,10 @@ Decaps
 Each unit is 30 x 30 um of capm with 30 x 30 um of cap2m stacked on it, on a
 32 um pitch. The units are painted, not taken from the kit's MIM generator,
 because the generator puts a bottom-plate contact beside every plate. In each
-array one M4 sheet is the reference or, in a filter, the input (the middle
-plate) and the M3 and M5 sheets are vss, so both outer plates sit at
-ground. M3 is tied up to M5 only along each array's west edge, through an M4
-island whose via3 is 4 um from the nearest cap2m (cap2m.11 asks for
-1.34 um).
+array one M4 sheet is the reference (the middle plate) and the M3 and M5
+sheets are vss, so both outer plates sit at ground. M3 is tied up to M5 only
+along each array's west edge, through an M4 island whose via3 is 4 um from
+the nearest cap2m (cap2m.11 asks for 1.34 um).
 
 .. list-table::
    :header-rows: 1
@@ -99,10 +84,6 @@ island whose via3 is 4 um from the nearest cap2m (cap2m.11 asks for
      - 130
      - 19 x 7, three units of the west column empty
      - 477 pF
-   * - ref900, ref600, ref300 (filters)
-     - 14 each
-     - 7 x 2 each
-     - 51 pF each
 
 OTAs and bias
 -------------
@@ -198,7 +179,7 @@ Magic extracts one device a gate stripe.
    * - pfet_01v8_lvt
      - 354
    * - cap_mim_m3_1, cap_mim_m3_2
-     - 316 each
+     - 274 each
    * - res_high_po_0p69
      - 4
 
@@ -220,9 +201,9 @@ netlist. The run that produced the figures below passed every check.
    * - DRC (the kit's KLayout deck and Magic's full rules)
      - no violation
    * - LVS (Magic and netgen)
-     - 656 devices and 8 ports match
+     - 572 devices and 8 ports match, after parallel devices merge
    * - Extraction
-     - capacitance only, 59.1 pF of wiring capacitance in all
+     - capacitance only, 51.4 pF of wiring capacitance in all
    * - stability_900, stability_600, stability_300
      - phase margins of at least 90.5, 89.7 and 91.7 deg over tt, ss_cold
        and ff_hot (limit 60)

@@ -321,8 +321,7 @@ proc decap_array {x0 y0 columns rows skip} {
 #
 # The three arrays are stacked with the 900 mV one on top. Each OTA sits
 # east of its array, in a column between the arrays and the east edge
-# where the DAC connects. The bias sits west of the 600 mV array, and the
-# input filters in a row along the north edge, above the vdd strip.
+# where the DAC connects. The bias sits west of the 600 mV array.
 
 set east 474.0
 set strap_900 428.0
@@ -458,33 +457,6 @@ foreach ref {300 600 900} vss_y {10 250 430} {
     set input_y($ref) $low
 }
 
-# Input filters
-#
-# Three arrays of 14 units, west to east 300, 600 and 900 mV. Each M4
-# sheet drops on a tab into a channel below the row and runs east in M4,
-# then down the east edge in M3 to its input stub. The channel has vss on
-# M3 below and M5 above, and its M3 carries the row's vss under the vdd
-# strip to the 900 mV array. The lines are stacked so that no tab crosses
-# another line: the eastern array's line runs nearest the row.
-set filter_y 598.0
-set filter_x [dict create 300 -224 600 8 900 240]
-set filter_line [dict create 300 587.25 600 590.25 900 593.25]
-set filter_drop [dict create 900 470.6 600 472.0 300 473.4]
-
-rect metal3 -231 559 465 596
-rect metal5 -231 584 465 596
-foreach ref {300 600 900} {
-    lassign [decap_array [dict get $filter_x $ref] $filter_y 7 2 {}] left bottom right top
-    set y [dict get $filter_line $ref]
-    set x [dict get $filter_drop $ref]
-    set tab [expr {$right - 12}]
-    rect metal4 $tab [expr {$y - 0.75}] [expr {$tab + 1.5}] $bottom
-    rect metal4 $tab [expr {$y - 0.75}] [expr {$x + 0.4}] [expr {$y + 0.75}]
-    via via3 $x $y 0.6
-    rect metal3 [expr {$x - 0.4}] $input_y($ref) [expr {$x + 0.4}] $y
-    via via3 $x $input_y($ref) 0.6
-}
-
 # Bias lanes to the OTA column
 set bus_nbias [lindex [dict get $spans_900 nbias] 0]
 set bus_pbias [lindex [dict get $spans_300 pbias] 0]
@@ -580,7 +552,7 @@ rect metal2 [dict get $bias_bus vdd] [expr {$lane_vdd - 0.2}] 395.3 [expr {$lane
 rect metal3 [expr {$bias_right - 0.4}] 279 153.5 281
 
 # Supplies: vss on M5 over the arrays, vdd on M5 over the OTA column and
-# in a strip across the core below the filter row
+# along the north edge
 rect metal5 388 -3 $east 580
 rect metal5 -231 563 $east 580
 
