@@ -35,9 +35,7 @@ conversion takes 16 clocks of 128 MHz.
 Reset must be held for at least 2 us after the supply is up, as the
 `adc` bench holds it. The references have not yet settled by then, so
 the trim search and the first codes after the release carry what is left of
-their error. A reference source that comes up with the supply must also
-charge each input's 51 pF filter through its own impedance, which takes
-longer again. After `rst_n` rises the controller shorts both top
+their error. After `rst_n` rises the controller shorts both top
 plates to vcm for eight clocks, then searches the 7-bit trim code from code
 64, one bit for every five comparator decisions, with the half-step trimh
 applied so that the kept code is the rounded one. Each bit takes six clocks,
