@@ -10,7 +10,7 @@ back. Each row below is a fault that they
 showed with a failing case, the fix that the design took, and the bench or
 run that covers it. Rows B5 (device stress in the bootstrapped switch) and
 B7 (the model's capacitor mismatch) are not built yet and stand in
-``signoff/pending``.
+``signoff/pending``, and so does B11, which three attempts did not close.
 
 .. list-table::
    :header-rows: 1
@@ -354,6 +354,13 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
      - Serious
      - Outer tails of 650 and 570 uA, wider pairs, 477 pF decaps.
      - ``ref_ripple``, ``ripple_worst``.
+   * - B11
+     - Slow and hot at 1.71 V, R and C high: 646 uV over the first four
+       conversions, as the ota_n pair's Cgs kicks ref900. Code 0 after
+       1000000000 reads 604 and 751 uV at tt and ss_cold.
+     - Serious
+     - None within 3 mW. Three attempts on each are in a failure note.
+     - ``ripple_start``, ``ripple_zero``, ``make crossed``.
    * - F1
      - An NMOS-input StrongARM at the 0.6 V common mode: at ss_cold the lvt
        pair sits at its threshold and its drains take 1.6 to 2.5 ns to reach

@@ -47,6 +47,27 @@ reset no longer settles them through 100 kohm and 51 pF. A filter needs a
 start-up that charges the inputs, or a reset long enough for them, before
 it can come back.
 
+Two more changes were run on the schematic core, which reads 640 uV at
+ss_hot_lowv_rc_high where the extracted core reads 646 uV (ripple bench,
+``signoff sim --schematic``):
+
+=========================================  =====  ======  =====  =====
+Change, at ss_hot_lowv_rc_high (uV)        start  zero    mid    worst
+=========================================  =====  ======  =====  =====
+none (schematic core)                      640.0  1049.1  540.8  726.6
+ota_n pair 1600/0.25 (half the gate area)  611.0  1056.0  541.2  732.7
+11 pF (3 decap units) on ref900 only       579.9  1082.2  560.3  765.9
+=========================================  =====  ======  =====  =====
+
+Halving the pair's gate area cuts the Cgs that carries the step, but only
+by a twentieth of the figure, and it costs the 900 mV loop's DC gain (52
+down to 37.5 at tt, 1.13 to 1.59 mV of static error). It read 368 and
+462 uV at tt and ss_cold against 389 and 491 uV. The small filter passes
+the start by 6 uV and costs the other three figures 20 to 39 uV, as the
+51 pF filter did, and it still needs about 10 us of reset to charge
+through 100 kohm (a time constant near 1.1 us). With three attempts on
+record, ``ripple_start`` stays open at that corner.
+
 Code 0
 ------
 

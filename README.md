@@ -122,15 +122,17 @@ and its three stability rows at every corner, and its planted fault (the
 Rows that are not built, and figures that miss a target of the plan, are
 listed with their reasons in `signoff/pending`, which CI prints. The
 crossed corners (fast and hot at 1.71 V, slow and cold with R and C low,
-fast and hot with R and C high, sf and fs) are in `doc/crossed_corners.md`,
-made by `make crossed` with the circuits and benches of commit b8aadad and
-every block bench but `adc`. `ref_ripple` holds at all five (451 uV at
-most, fast and hot with R and C high). Three rows miss there:
-`ripple_worst` reads 593 uV fast and hot at 1.71 V and 642 uV fast and hot
-with R and C high, where the pairs' gm falls with temperature while the
-bias current stays flat, and `dac_settling` reads 0.105 LSB at fs, from two
-runs that both hold the references. All three stand in `signoff/pending`.
-Every other row is met at every crossed corner.
+fast and hot with R and C high, sf, fs, and slow and hot at 1.71 V with R
+and C high) are in `doc/crossed_corners.md`, made by `make crossed` with the
+circuits and benches of commit f63a0bd and every block bench but `adc`.
+`ref_ripple` holds at all six (538 uV at most, slow and hot at 1.71 V with
+R and C high). `ripple_worst` misses at the three hot corners (593, 642 and
+718 uV), where the pairs' gm falls with temperature while the bias current
+stays flat. `ripple_zero` misses at four (753 to 1046 uV) for the same
+cause as at tt. `ripple_start` misses slow and hot at 1.71 V with R and C
+high (646 uV), and `dac_settling` reads 0.105 LSB at fs, from two runs that
+both hold the references. All of them stand in `signoff/pending`. Every
+other row is met at every crossed corner.
 
 ### Mismatch of the whole ADC
 

@@ -14,8 +14,10 @@ are as the bench printed them, and each row's status is signoff's own.
 | ff_hot_lowv | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 25.142 mV | at most 100 | met on the schematic |
 | ff_hot_lowv | comparator |  | Clock to comp for an input 10 uV beyond the trip point after a decision of the opposite sign, against the controller's comp input delay, schematic | 0.98848 ns | at most 2.4 | met on the schematic |
 | ff_hot_lowv | trim | t_release 2.005e-08, t_done 4.2011e-07, trim_cycles 51.208, bit_6 1.71, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, bit_now 0..1.71, comp_now -2.01e-05..1.71, diff_search 0.00073769, diff_step 0.0079374, decision -8.6747e-06..1.7101, top_gain 0.71997, offset_trimmed_uv 30.936, offset_untrimmed_mv 0.042186 | Trim search complete after reset release, on transistors | 51.208 cycles | at most 64 | met on the schematic |
-| ff_hot_lowv | ripple | settled_p 0.90245, settled_c 0.59113, settled_n 0.30571, value_p 0.90211..0.90245, value_n 0.30571..0.3062, warmup_move_uv 5.9, value -0.32987..0.23798, ripple_uv 400.9, ripple_worst_uv 593.05, v_first 0.00046945, v_second -0.23792, lsb_uv 931.21, top_error_lsb 0.095327 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 400.9 uV | at most 586 | met on the schematic |
+| ff_hot_lowv | ripple | settled_p 0.90245, settled_c 0.59113, settled_n 0.30571, value_p 0.90211..0.90245, value_n 0.30571..0.3062, warmup_move_uv 5.9, value -0.47983..0.23798, ripple_uv 400.9, ripple_worst_uv 593.05, ripple_zero_uv 853.99, ripple_start_uv 488.3, v_first 0.00046945, v_second -0.23792, lsb_uv 931.21, top_error_lsb 0.095327 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 400.9 uV | at most 586 | met on the schematic |
 | ff_hot_lowv | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 593.05 uV | at most 586 | missed on the schematic |
+| ff_hot_lowv | ripple |  | Reference ripple at each decision of the first four conversions, the mid-scale pair from the start of conversion, schematic DAC and extracted buffers | 488.3 uV | at most 586 | met on the schematic |
+| ff_hot_lowv | ripple |  | Reference ripple at each decision of a conversion at code 0 after one at 1000000000, after the warm-up, schematic DAC and extracted buffers | 853.99 uV | at most 586 | missed on the schematic |
 | ff_hot_lowv | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.095327 LSB | at most 0.1 | met on the schematic |
 | ss_cold_rc_low | stability | idd_ua 1371, err_900_uv 3072.8, err_600_uv 4317.6, err_300_uv 8137.9, ugf_900_hz 3.1198e+06, lag_900_deg 89.347, pm_900_deg 90.653, loop_gain_900 48.729, ugf_600_hz 2.2102e+06, lag_600_deg 89.934, pm_600_deg 90.066, loop_gain_600 25.793, ugf_300_hz 1.8312e+06, lag_300_deg 88.406, pm_300_deg 91.594, loop_gain_300 30.384 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.653 deg | at least 60 | met |
 | ss_cold_rc_low | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.066 deg | at least 60 | met |
@@ -27,8 +29,10 @@ are as the bench printed them, and each row's status is signoff's own.
 | ss_cold_rc_low | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 19.316 mV | at most 100 | met on the schematic |
 | ss_cold_rc_low | comparator |  | Clock to comp for an input 10 uV beyond the trip point after a decision of the opposite sign, against the controller's comp input delay, schematic | 1.6308 ns | at most 2.4 | met on the schematic |
 | ss_cold_rc_low | trim | t_release 2.005e-08, t_done 4.2011e-07, trim_cycles 51.207, bit_6 1.71, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, bit_now 0..1.71, comp_now -1.0823e-05..1.71, diff_search 7.9899e-05, diff_step 0.0076432, decision -4.5024e-05..1.71, top_gain 0.75633, offset_trimmed_uv 8.8633, offset_untrimmed_mv 0.014772 | Trim search complete after reset release, on transistors | 51.207 cycles | at most 64 | met on the schematic |
-| ss_cold_rc_low | ripple | settled_p 0.89693, settled_c 0.59568, settled_n 0.30812, value_p 0.89654..0.89693, value_n 0.30812..0.30831, warmup_move_uv 2.2, value -0.3048..0.21731, ripple_uv 212.7, ripple_worst_uv 304.5, v_first 0.00043367, v_second -0.21733, lsb_uv 850.63, top_error_lsb 0.047729 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 212.7 uV | at most 586 | met on the schematic |
+| ss_cold_rc_low | ripple | settled_p 0.89693, settled_c 0.59568, settled_n 0.30812, value_p 0.89654..0.89693, value_n 0.30812..0.30831, warmup_move_uv 2.2, value -0.44349..0.21731, ripple_uv 212.7, ripple_worst_uv 304.5, ripple_zero_uv 399.65, ripple_start_uv 277.4, v_first 0.00043367, v_second -0.21733, lsb_uv 850.63, top_error_lsb 0.047729 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 212.7 uV | at most 586 | met on the schematic |
 | ss_cold_rc_low | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 304.5 uV | at most 586 | met on the schematic |
+| ss_cold_rc_low | ripple |  | Reference ripple at each decision of the first four conversions, the mid-scale pair from the start of conversion, schematic DAC and extracted buffers | 277.4 uV | at most 586 | met on the schematic |
+| ss_cold_rc_low | ripple |  | Reference ripple at each decision of a conversion at code 0 after one at 1000000000, after the warm-up, schematic DAC and extracted buffers | 399.65 uV | at most 586 | met on the schematic |
 | ss_cold_rc_low | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.047729 LSB | at most 0.1 | met on the schematic |
 | ff_hot_rc_high | stability | idd_ua 1274, err_900_uv 5644.3, err_600_uv 8670, err_300_uv 5668.4, ugf_900_hz 1.8268e+06, lag_900_deg 89.325, pm_900_deg 90.675, loop_gain_900 53.032, ugf_600_hz 1.5457e+06, lag_600_deg 89.821, pm_600_deg 90.179, loop_gain_600 27.418, ugf_300_hz 1.1314e+06, lag_300_deg 88.015, pm_300_deg 91.985, loop_gain_300 25.971 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.675 deg | at least 60 | met |
 | ff_hot_rc_high | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.179 deg | at least 60 | met |
@@ -40,8 +44,10 @@ are as the bench printed them, and each row's status is signoff's own.
 | ff_hot_rc_high | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 23.194 mV | at most 100 | met on the schematic |
 | ff_hot_rc_high | comparator |  | Clock to comp for an input 10 uV beyond the trip point after a decision of the opposite sign, against the controller's comp input delay, schematic | 0.78709 ns | at most 2.4 | met on the schematic |
 | ff_hot_rc_high | trim | t_release 2.005e-08, t_done 4.2011e-07, trim_cycles 51.208, bit_6 1.89, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, bit_now 0..1.89, comp_now 1.7804e-05..1.89, diff_search 0.0012706, diff_step 0.0081682, decision 1.6568e-05..1.8901, top_gain 0.68976, offset_trimmed_uv 35.027, offset_untrimmed_mv 0.040415 | Trim search complete after reset release, on transistors | 51.208 cycles | at most 64 | met on the schematic |
-| ff_hot_rc_high | ripple | settled_p 0.90564, settled_c 0.59128, settled_n 0.30566, value_p 0.90524..0.90564, value_n 0.30566..0.30621, warmup_move_uv 8.9, value -0.34749..0.2522, ripple_uv 451.4, ripple_worst_uv 642.45, v_first 0.00049443, v_second -0.25216, lsb_uv 986.95, top_error_lsb 0.071858 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 451.4 uV | at most 586 | met on the schematic |
+| ff_hot_rc_high | ripple | settled_p 0.90564, settled_c 0.59128, settled_n 0.30566, value_p 0.90524..0.90564, value_n 0.30566..0.30621, warmup_move_uv 8.9, value -0.5055..0.2522, ripple_uv 451.4, ripple_worst_uv 642.45, ripple_zero_uv 931.58, ripple_start_uv 552.7, v_first 0.00049443, v_second -0.25216, lsb_uv 986.95, top_error_lsb 0.071858 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 451.4 uV | at most 586 | met on the schematic |
 | ff_hot_rc_high | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 642.45 uV | at most 586 | missed on the schematic |
+| ff_hot_rc_high | ripple |  | Reference ripple at each decision of the first four conversions, the mid-scale pair from the start of conversion, schematic DAC and extracted buffers | 552.7 uV | at most 586 | met on the schematic |
+| ff_hot_rc_high | ripple |  | Reference ripple at each decision of a conversion at code 0 after one at 1000000000, after the warm-up, schematic DAC and extracted buffers | 931.58 uV | at most 586 | missed on the schematic |
 | ff_hot_rc_high | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.071858 LSB | at most 0.1 | met on the schematic |
 | sf | stability | idd_ua 1354.4, err_900_uv 1358.7, err_600_uv 7198.2, err_300_uv 5962.3, ugf_900_hz 2.4725e+06, lag_900_deg 89.242, pm_900_deg 90.758, loop_gain_900 48.328, ugf_600_hz 1.8981e+06, lag_600_deg 89.98, pm_600_deg 90.02, loop_gain_600 27.667, ugf_300_hz 1.4537e+06, lag_300_deg 88.324, pm_300_deg 91.676, loop_gain_300 29.674 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.758 deg | at least 60 | met |
 | sf | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.02 deg | at least 60 | met |
@@ -53,8 +59,10 @@ are as the bench printed them, and each row's status is signoff's own.
 | sf | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 14.461 mV | at most 100 | met on the schematic |
 | sf | comparator |  | Clock to comp for an input 10 uV beyond the trip point after a decision of the opposite sign, against the controller's comp input delay, schematic | 1.3008 ns | at most 2.4 | met on the schematic |
 | sf | trim | t_release 2.005e-08, t_done 4.2011e-07, trim_cycles 51.207, bit_6 1.8, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, bit_now 0..1.8, comp_now -2.8606e-05..1.8, diff_search 0.00079045, diff_step 0.0079051, decision -4.703e-06..1.8001, top_gain 0.71147, offset_trimmed_uv 8.3375, offset_untrimmed_mv 0.013896 | Trim search complete after reset release, on transistors | 51.207 cycles | at most 64 | met on the schematic |
-| sf | ripple | settled_p 0.89864, settled_c 0.59281, settled_n 0.30596, value_p 0.89821..0.89864, value_n 0.30596..0.30623, warmup_move_uv 1.6, value -0.32763..0.2352, ripple_uv 271.1, ripple_worst_uv 369.48, v_first 0.00046611, v_second -0.23521, lsb_uv 920.59, top_error_lsb 0.0032588 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 271.1 uV | at most 586 | met on the schematic |
+| sf | ripple | settled_p 0.89864, settled_c 0.59281, settled_n 0.30596, value_p 0.89821..0.89864, value_n 0.30596..0.30623, warmup_move_uv 1.6, value -0.47671..0.2352, ripple_uv 271.1, ripple_worst_uv 369.48, ripple_zero_uv 505.86, ripple_start_uv 352.9, v_first 0.00046611, v_second -0.23521, lsb_uv 920.59, top_error_lsb 0.0032588 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 271.1 uV | at most 586 | met on the schematic |
 | sf | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 369.48 uV | at most 586 | met on the schematic |
+| sf | ripple |  | Reference ripple at each decision of the first four conversions, the mid-scale pair from the start of conversion, schematic DAC and extracted buffers | 352.9 uV | at most 586 | met on the schematic |
+| sf | ripple |  | Reference ripple at each decision of a conversion at code 0 after one at 1000000000, after the warm-up, schematic DAC and extracted buffers | 505.86 uV | at most 586 | met on the schematic |
 | sf | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.0032588 LSB | at most 0.1 | met on the schematic |
 | fs | stability | idd_ua 1285.4, err_900_uv 3337.8, err_600_uv 5518.4, err_300_uv 8330.8, ugf_900_hz 2.3388e+06, lag_900_deg 89.471, pm_900_deg 90.529, loop_gain_900 55.138, ugf_600_hz 1.7883e+06, lag_600_deg 89.69, pm_600_deg 90.31, loop_gain_600 25.462, ugf_300_hz 1.3826e+06, lag_300_deg 87.93, pm_300_deg 92.07, loop_gain_300 24.778 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.529 deg | at least 60 | met |
 | fs | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.31 deg | at least 60 | met |
@@ -66,6 +74,23 @@ are as the bench printed them, and each row's status is signoff's own.
 | fs | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 31.716 mV | at most 100 | met on the schematic |
 | fs | comparator |  | Clock to comp for an input 10 uV beyond the trip point after a decision of the opposite sign, against the controller's comp input delay, schematic | 0.97252 ns | at most 2.4 | met on the schematic |
 | fs | trim | t_release 2.005e-08, t_done 4.2011e-07, trim_cycles 51.208, bit_6 1.8, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, bit_now 0..1.8, comp_now 6.922e-07..1.8, diff_search 0.00049743, diff_step 0.0079528, decision -6.1359e-05..1.8001, top_gain 0.74554, offset_trimmed_uv 32.035, offset_untrimmed_mv 0.014561 | Trim search complete after reset release, on transistors | 51.208 cycles | at most 64 | met on the schematic |
-| fs | ripple | settled_p 0.90334, settled_c 0.59448, settled_n 0.30832, value_p 0.903..0.90334, value_n 0.30832..0.30872, warmup_move_uv 0.9, value -0.33029..0.23781, ripple_uv 356.3, ripple_worst_uv 522.66, v_first 0.00047, v_second -0.23777, lsb_uv 930.61, top_error_lsb 0.10513 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 356.3 uV | at most 586 | met on the schematic |
+| fs | ripple | settled_p 0.90334, settled_c 0.59448, settled_n 0.30832, value_p 0.903..0.90334, value_n 0.30832..0.30872, warmup_move_uv 0.9, value -0.48053..0.23781, ripple_uv 356.3, ripple_worst_uv 522.66, ripple_zero_uv 752.92, ripple_start_uv 448.3, v_first 0.00047, v_second -0.23777, lsb_uv 930.61, top_error_lsb 0.10513 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 356.3 uV | at most 586 | met on the schematic |
 | fs | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 522.66 uV | at most 586 | met on the schematic |
+| fs | ripple |  | Reference ripple at each decision of the first four conversions, the mid-scale pair from the start of conversion, schematic DAC and extracted buffers | 448.3 uV | at most 586 | met on the schematic |
+| fs | ripple |  | Reference ripple at each decision of a conversion at code 0 after one at 1000000000, after the warm-up, schematic DAC and extracted buffers | 752.92 uV | at most 586 | missed on the schematic |
 | fs | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.10513 LSB | at most 0.1 | missed on the schematic |
+| ss_hot_lowv_rc_high | stability | idd_ua 1074.9, err_900_uv 112.23, err_600_uv 7017.7, err_300_uv 6412.5, ugf_900_hz 1.5514e+06, lag_900_deg 89.171, pm_900_deg 90.829, loop_gain_900 47.73, ugf_600_hz 1.3081e+06, lag_600_deg 89.941, pm_600_deg 90.059, loop_gain_600 28.629, ugf_300_hz 9.6761e+05, lag_300_deg 88.179, pm_300_deg 91.82, loop_gain_300 28.032 | Phase margin of the 900 mV buffer with its decap and DAC load | 90.829 deg | at least 60 | met |
+| ss_hot_lowv_rc_high | stability |  | Phase margin of the 600 mV buffer with its decap and DAC load | 90.059 deg | at least 60 | met |
+| ss_hot_lowv_rc_high | stability |  | Phase margin of the 300 mV buffer with its decap and DAC load | 91.82 deg | at least 60 | met |
+| ss_hot_lowv_rc_high | trimdac | range_mv 40.322, step_uv 640.15, dnl_uv 27.952, half_step_uv 315.07, half_fraction 0.49219 | Trim DAC range, the smaller of the two ends about the mid code | 40.322 mV | at least 30 | met on the schematic |
+| ss_hot_lowv_rc_high | noise | t_start 8.9361e-09, t_end 9.9365e-09, v_end 0.6751, noise_uv 103.57 | Comparator input-referred noise, rms, estimated from .noise | 103.57 uV | at most 350 | met on the schematic |
+| ss_hot_lowv_rc_high | comparator | decision_high -1.1293e-08..1.71, decision_low 5.9758e-06..1.71, diff_before -2.1997e-07, diff_after 0.0091929, cm_ref 0.59115..0.59167, cm_max 0.60563..0.60772, cm_min 0.59104..0.59155, clock_fall 3.2303e-08, comp_fall 3.3652e-08..3.3751e-08, clock_rise 5.574e-08, comp_rise 5.7163e-08..5.7256e-08, top_gain 0.83574, cm_kick_mv 16.531, input_after_high_uv 15.507, input_after_low_uv 12.242, hysteresis_uv 3.2646, min_input_uv 15.507, decision_fall_ns 1.3489, decision_rise_ns 1.4228, decision_ns 1.4228, move_small_fall_ns 1.4483, move_small_rise_ns 1.5154, move_small_ns 1.5154 | Input decided right just after a decision of either sign, floating DAC-sized top plates, schematic | 15.507 uV | at most 293 | met on the schematic |
+| ss_hot_lowv_rc_high | comparator |  | Difference of the trip points after a high and after a low decision, schematic | 3.2646 uV | at most 117 | met on the schematic |
+| ss_hot_lowv_rc_high | comparator |  | Common-mode kick of the comparator on the floating top plates during a decision, schematic | 16.531 mV | at most 100 | met on the schematic |
+| ss_hot_lowv_rc_high | comparator |  | Clock to comp for an input 10 uV beyond the trip point after a decision of the opposite sign, against the controller's comp input delay, schematic | 1.5154 ns | at most 2.4 | met on the schematic |
+| ss_hot_lowv_rc_high | trim | t_release 2.005e-08, t_done 4.2013e-07, trim_cycles 51.21, bit_6 1.71, bit_5 0, bit_4 0, bit_3 0, bit_2 0, bit_1 0, bit_0 0, kept 64, bit_now 0..1.71, comp_now -2.6069e-05..1.71, diff_search 0.00019368, diff_step 0.0080981, decision 5.5876e-06..1.71, top_gain 0.79044, offset_trimmed_uv 21.614, offset_untrimmed_mv 0.015438 | Trim search complete after reset release, on transistors | 51.21 cycles | at most 64 | met on the schematic |
+| ss_hot_lowv_rc_high | ripple | settled_p 0.89989, settled_c 0.59299, settled_n 0.30641, value_p 0.89927..0.89989, value_n 0.30641..0.30704, warmup_move_uv 16.9, value -0.50149..0.24751, ripple_uv 538.2, ripple_worst_uv 718.26, ripple_zero_uv 1045.7, ripple_start_uv 646.2, v_first 0.00049048, v_second -0.24752, lsb_uv 968.77, top_error_lsb 0.052231 | Reference ripple as DAC top-plate error at each decision instant, codes 0111111111 then 1000000000, schematic DAC and extracted buffers | 538.2 uV | at most 586 | met on the schematic |
+| ss_hot_lowv_rc_high | ripple |  | Reference ripple at each decision of a conversion at code 160 after one at code 0, schematic DAC and buffers | 718.26 uV | at most 586 | missed on the schematic |
+| ss_hot_lowv_rc_high | ripple |  | Reference ripple at each decision of the first four conversions, the mid-scale pair from the start of conversion, schematic DAC and extracted buffers | 646.2 uV | at most 586 | missed on the schematic |
+| ss_hot_lowv_rc_high | ripple |  | Reference ripple at each decision of a conversion at code 0 after one at 1000000000, after the warm-up, schematic DAC and extracted buffers | 1045.7 uV | at most 586 | missed on the schematic |
+| ss_hot_lowv_rc_high | ripple |  | DAC top-plate error at each decision instant against a longer-settled run, references held, controller output delay included, schematic | 0.052231 LSB | at most 0.1 | met on the schematic |
