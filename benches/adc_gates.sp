@@ -27,14 +27,17 @@ guelder-sar whole ADC with the synthesised controller on transistors: 1 + 8 conv
 .csparam tr_tol={tr_tol}
 .csparam device_bypass={device_bypass}
 
-* supplies: vdd for the analog core, dvdd for the controller
+* supplies: vdd for the analog core, dvdd for the controller's cells and
+* dvdd_lines, at the same level, for its line drivers and the clock buffer
 vsupply vdd 0 {vdd}
 vdsupply dvdd 0 {dvdd}
+vlsupply dvdd_lines 0 {dvdd}
 vss vss 0 0
 
-* clock, reset and the trim override at code 64
-vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {tper/2-100p} {tper})
-rclk clk_src clk 50
+* clock through one clkbuf_8, reset and the trim override at code 64
+vclk clk_src 0 pulse(0 {dvdd} 1n 100p 100p {tper/2-100p} {tper})
+rclk clk_src clk_in 50
+xclkbuf clk_in vss vss dvdd_lines dvdd_lines clk sky130_fd_sc_hd__clkbuf_8
 vrst rst_src 0 pwl(0 0 {trel} 0 {trel+100p} {dvdd})
 rrst rst_src rst_n 50
 vhigh high_src 0 {dvdd}
@@ -89,7 +92,7 @@ xadc vdd vss vinp vinn ref900 ref600 ref300 clk sample top_short comp_en trim_6 
 + dacn_hi_0 dacn_lo_7 dacn_lo_6 dacn_lo_5 dacn_lo_4 dacn_lo_3 dacn_lo_2 dacn_lo_1 dacn_lo_0 comp
 + sar_analog
 
-xctrl dvdd vss clk rst_n comp trim_ovr trim_in_6 trim_in_5 trim_in_4 trim_in_3 trim_in_2 trim_in_1
+xctrl dvdd dvdd_lines vss clk rst_n comp trim_ovr trim_in_6 trim_in_5 trim_in_4 trim_in_3 trim_in_2 trim_in_1
 + trim_in_0 sample top_short comp_en trim_6 trim_5 trim_4 trim_3 trim_2 trim_1 trim_0 trimh
 + dacp_hi_8 dacp_hi_7 dacp_hi_6 dacp_hi_5 dacp_hi_4 dacp_hi_3 dacp_hi_2 dacp_hi_1 dacp_hi_0
 + dacp_lo_8 dacp_lo_7 dacp_lo_6 dacp_lo_5 dacp_lo_4 dacp_lo_3 dacp_lo_2 dacp_lo_1 dacp_lo_0
@@ -110,7 +113,7 @@ bcode code 0 v = (v(dout_9) > dvdd/2)*512 + (v(dout_8) > dvdd/2)*256 + (v(dout_7
 + + (v(dout_2) > dvdd/2)*4 + (v(dout_1) > dvdd/2)*2 + (v(dout_0) > dvdd/2)
 
 .options method=gear klu
-.save v(code) i(vsupply) i(vdsupply)
+.save v(code) i(vsupply) i(vdsupply) i(vlsupply)
 * a step limit of its own, since ngspice caps every step at the print step otherwise
 .tran 50p {tread0 + 8*tconv + tper} 0 {step_cap}
 
@@ -118,12 +121,19 @@ bcode code 0 v = (v(dout_9) > dvdd/2)*512 + (v(dout_8) > dvdd/2)*256 + (v(dout_7
 option reltol=$&rel_tol trtol=$&tr_tol chgtol=$&chg_tol bypass=$&device_bypass
 run
 
-* power over conversions 1 to 8
+* power over conversions 1 to 8. The post script adds the controller's cells
+* as the kit's Liberty gives them, because the cell netlists carry none of
+* the wiring inside the cells; their own figure is printed beside it.
 let t_stop = tpower0 + 8*tconv
 meas tran i_analog avg i(vsupply) from=$&tpower0 to=$&t_stop
-meas tran i_digital avg i(vdsupply) from=$&tpower0 to=$&t_stop
-let power_mw = -(i_analog*vddv + i_digital*dvddv)*1e3
-print power_mw
+meas tran i_cells avg i(vdsupply) from=$&tpower0 to=$&t_stop
+meas tran i_lines avg i(vlsupply) from=$&tpower0 to=$&t_stop
+let analog_mw = -i_analog*vddv*1e3
+let lines_mw = -i_lines*dvddv*1e3
+let cells_netlist_mw = -i_cells*dvddv*1e3
+print analog_mw
+print lines_mw
+print cells_netlist_mw
 
 let k = 1
 while k < 9

@@ -49,10 +49,27 @@ proc net_name {bit} {
     return "n$bit"
 }
 
-set supplies {VGND vss VNB vss VPWR dvdd VPB dvdd}
+# The cells that drive output ports (the line drivers) get a supply pin of
+# their own, so that a bench can count them apart from the controller.
+set output_bits [dict create]
+dict for {port info} [dict get $module ports] {
+    if {[dict get $info direction] eq "output"} {
+        foreach bit [dict get $info bits] {dict set output_bits $bit 1}
+    }
+}
+proc drives_output {connections} {
+    global output_bits
+    foreach pin {X Y Q Q_N} {
+        if {[dict exists $connections $pin]
+                && [dict exists $output_bits [lindex [dict get $connections $pin] 0]]} {
+            return 1
+        }
+    }
+    return 0
+}
 set out [open $out_file w]
 puts $out "* sar_ctrl on sky130_fd_sc_hd cells, written by scripts/gates2spice.tcl from the Yosys netlist"
-puts $out ".subckt sar_ctrl_gates dvdd vss [join $port_list]"
+puts $out ".subckt sar_ctrl_gates dvdd dvdd_lines vss [join $port_list]"
 set count 0
 set used [dict create]
 set pins_on [dict create]
@@ -62,6 +79,8 @@ dict for {instance info} [dict get $module cells] {
         error "cell $type has no subcircuit in $cells_file"
     }
     set connections [dict get $info connections]
+    set power [expr {[drives_output $connections] ? "dvdd_lines" : "dvdd"}]
+    set supplies [list VGND vss VNB vss VPWR $power VPB $power]
     set nets {}
     foreach pin [dict get $kit $type pins] {
         if {[dict exists $supplies $pin]} {
@@ -78,7 +97,7 @@ dict for {instance info} [dict get $module cells] {
     puts $out "X[incr count] [join $nets] $type"
     dict set used $type 1
     foreach net $nets {
-        if {$net ni {vss dvdd}} {dict incr pins_on $net}
+        if {$net ni {vss dvdd dvdd_lines}} {dict incr pins_on $net}
     }
 }
 
@@ -89,6 +108,9 @@ dict for {net pin_count} $pins_on {
     puts $out "Cwire[incr wire] $net vss [expr {1 + $pin_count}]f"
 }
 puts $out ".ends sar_ctrl_gates"
+
+# the benches' clock buffer
+dict set used sky130_fd_sc_hd__clkbuf_8 1
 
 puts $out "\n* the kit's cells, with junction areas added"
 foreach type [lsort [dict keys $used]] {

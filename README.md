@@ -234,7 +234,7 @@ that everything that failed is listed in `signoff/pending` with its reason.
 | `tb/` | The controller's self-checking testbench around the model |
 | `flow/` | The controller's configuration, constraints and hook for the stock OpenROAD flow |
 | `benches/` | ngspice testbenches, one for each figure family, the model bench's block decks (`benches/model/`), and the routed wire loads that the flow writes |
-| `scripts/` | Synthesis, the gate-netlist writer, the ripple stimulus, the code fit, the model, agreement, controller and flow benches, the spectrum measurement, the datasheet curves, and the convergence and crossed-corner runners (Tcl) |
+| `scripts/` | Synthesis, the gate-netlist writer, the ripple stimulus, the code fit, the controller's power from the kit's Liberty, the model, agreement, controller and flow benches, the spectrum measurement, the datasheet curves, and the convergence and crossed-corner runners (Tcl) |
 | `signoff/` | The locked limits, the two configurations (`sar`, and `refbuf` for the drawn core), the crossed corners and the pending list |
 | `tests/` | tcltest tests of the project's own measurements, and the planted faults |
 | `doc/` | The datasheet and its curves, the design review table, the layout notes, the convergence record, the crossed corners, and notes on design failures |
