@@ -37,7 +37,7 @@ build/rtl/sar_ctrl_cosim.vvp: $(RTL) rtl/cosim/sar_ctrl_cosim.sv
 
 synth: build/synth/sar_ctrl_gates.spice
 
-build/synth/sar_ctrl.json: $(RTL) scripts/synth.tcl
+build/synth/sar_ctrl.json: $(RTL) scripts/synth.tcl flow/clock_cells.v
 	@mkdir -p build/synth
 	SYNTH_OUT=build/synth TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c scripts/synth.tcl
 

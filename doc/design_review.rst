@@ -11,6 +11,8 @@ showed with a failing case, the fix that the design took, and the bench or
 run that covers it. Rows B5 (device stress in the bootstrapped switch) and
 B7 (the model's capacitor mismatch) are not built yet and stand in
 ``signoff/pending``, and so does B11, which three attempts did not close.
+The controller's clock gating was read the same way before it landed
+(rows G).
 
 .. list-table::
    :header-rows: 1
@@ -361,6 +363,43 @@ B7 (the model's capacitor mismatch) are not built yet and stand in
      - Serious
      - None within 3 mW. Three attempts on each are in a failure note.
      - ``ripple_start``, ``ripple_zero``, ``make crossed``.
+   * - B12
+     - tt at 8 MS/s with the controller counted from the kit's Liberty:
+       3.41 mW, as the cell netlists carry no wiring inside the cells and
+       the clock pins were charged by an ideal source.
+     - Serious
+     - Clock gating of the registers that hold still, decodes in place of
+       eleven flops.
+     - ``power`` (``adc_gates.power_mw`` with the controller from OpenSTA).
+   * - G1
+     - The synthesised netlist before any clock tree: gated registers
+       clocked 0.59 ns after the falling-edge registers that feed them,
+       hold -0.10 ns at tt, so top_short could stay high for good.
+     - Serious
+     - Every falling-edge register behind the same inverter and a gate,
+       the busy ones through a gate that is always on (hold 0.27 ns or
+       more at tt, ss and ff).
+     - ``adc_gates``, and an STA hold check of that netlist at three
+       libraries (by hand).
+   * - G2
+     - The flow built the gate from its simulation model, a latch and an
+       AND, so its timing covered another circuit.
+     - Serious
+     - The flow reads the kit-cell gate (``flow/clock_cells.v``) as the
+       bench's synthesis does.
+     - ``flow``.
+   * - G3
+     - The gated DAC registers drive their lines about 0.5 ns later in the
+       netlist before the clock tree.
+     - Minor
+     - None. The routed controller holds the 1.5 ns output delay, counted
+       from the clock point that the comparator shares.
+     - ``flow`` (setup slack on the DAC outputs).
+   * - G4
+     - With trim_ovr high the search registers' gate stayed on.
+     - Minor
+     - Only the trim and the power-up lines take trim_ovr in their enable.
+     - ``power``.
    * - F1
      - An NMOS-input StrongARM at the 0.6 V common mode: at ss_cold the lvt
        pair sits at its threshold and its drains take 1.6 to 2.5 ns to reach

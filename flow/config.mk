@@ -5,7 +5,8 @@ export DESIGN_NAME = sar_ctrl
 export DESIGN_NICKNAME = sar_ctrl
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/sar_ctrl.sv
+# the RTL's clock gate and clock inverter as the kit's cells
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/sar_ctrl.sv $(FLOW_DIR)/clock_cells.v
 export SDC_FILE = $(FLOW_DIR)/sar_ctrl.sdc
 export SAR_CTRL_SDC = $(FLOW_DIR)/sar_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
@@ -31,7 +32,8 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # repair after the tree, against port delays that count from it
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
-export SETUP_SLACK_MARGIN = 0.1
+# Routed parasitics take up to 0.1 ns of what the repair leaves after the tree.
+export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan

@@ -8,7 +8,52 @@
 // rising edge. The comparator fires on the rising edge, so everything that
 // captures it or drives the analog side sits on the falling edge. Only the
 // DAC registers and one decision register take comp, and the search and the
-// code read that register a clock later.
+// code read that register a clock later. Registers that hold still for most
+// of a conversion run on gated clocks, because the clock pins of the flops
+// draw most of the controller's power.
+
+`ifndef SYNTHESIS
+
+// Simulation models of the clock gates and the clock inverter. Synthesis
+// takes the kit's cells instead (flow/clock_cells.v), with the strong gate
+// for the DAC registers and for the clocks of more than ten flops. The gate
+// latches its enable while clk is low, so the gated clock only ever passes
+// whole high phases.
+module sar_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated
+);
+
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched = enable;
+
+  assign gated = clk & enable_latched;
+
+endmodule
+
+module sar_clock_gate_strong (
+  input  logic clk,
+  input  logic enable,
+  output logic gated
+);
+
+  sar_clock_gate gate (.clk, .enable, .gated);
+
+endmodule
+
+module sar_clock_invert (
+  input  logic clk,
+  output logic clk_n
+);
+
+  assign clk_n = ~clk;
+
+endmodule
+
+`endif
 
 module sar_ctrl (
   input  logic       clk,
@@ -40,11 +85,22 @@ module sar_ctrl (
     CONVERT
   } state_t;
 
-  // reset synchroniser
+  // Falling-edge clocks. Every falling-edge register takes the rising edge
+  // of a gate on the inverted clock, the busy ones through a gate that is
+  // always on, so that before any clock tree is built they all see the same
+  // two cells of delay and hold their hold times.
+  logic clk_n, clk_busy, clk_search, clk_trim;
+
+  sar_clock_invert invert (.clk(clk), .clk_n(clk_n));
+
+  sar_clock_gate_strong gate_busy (.clk(clk_n), .enable(1'b1), .gated(clk_busy));
+
+  // Reset synchroniser. It runs on the search clock, which is on from reset
+  // until conversion starts, long after the release.
   logic [1:0] rst_pipe;
   logic       rst_sync_n;
 
-  always_ff @(negedge clk or negedge rst_n)
+  always_ff @(posedge clk_search or negedge rst_n)
     if (!rst_n) rst_pipe <= 2'b00;
     else        rst_pipe <= {rst_pipe[0], 1'b1};
 
@@ -108,59 +164,65 @@ module sar_ctrl (
     endcase
   end
 
-  // The decision reaches the falling edge with under 2 ns to spare, so the
-  // DAC registers that take it are picked a clock ahead, and comp only
-  // chooses between two next values that are ready before it arrives.
   // decide[k] marks the edge whose decision moves capacitor k (C7 after
   // decision 1, the P-side dummy after decision 9), last the edge of
-  // decision 10. keep[i] and trial[i] mark the edge that reads the fifth
-  // vote on trim bit i and on the bit above it. They are decoded from the
-  // phase and vote counts alone, which keeps the late trim_ovr out of them.
-  // No decision falls on the edge that enters a state, so nothing is lost.
-  logic [8:0] decide, decide_next;
-  logic       last, last_next;
-  logic       hold_sample, hold_sample_next;
+  // decision 10, hold_sample the sampling edge. They are decoded from the
+  // phase, which settles a whole clock before comp arrives, and kept as
+  // nets through synthesis, so comp only chooses between two next values
+  // that are ready. keep[i] and trial[i]
+  // mark the edge that reads the fifth vote on trim bit i and on the bit
+  // above it. They are decoded from the vote counts alone, which keeps the
+  // late trim_ovr out of them. No decision falls on the edge that enters a
+  // state, so nothing is lost.
+  (* keep *) logic [8:0] decide;
+  (* keep *) logic       last;
+  logic       hold_sample;
   logic       last_vote_next;
   logic [6:0] keep, keep_next;
   logic [6:0] trial, trial_next;
 
   always_comb begin
-    decide_next = '0;
+    decide = '0;
     if (state == CONVERT) begin
       for (int k = 0; k < 8; k++)
-        decide_next[k] = (phase == 4'(12 - k));
-      decide_next[8] = (phase == 4'd13);
+        decide[k] = (phase == 4'(13 - k));
+      decide[8] = (phase == 4'd14);
     end
-    last_next        = (state == CONVERT) && (phase == 4'd14);
-    hold_sample_next = (state == CONVERT) && (phase == 4'd4);
-    last_vote_next   = (state == SEARCH) && (votes_taken == 3'(Votes - 1));
+    last        = (state == CONVERT) && (phase == 4'd15);
+    hold_sample = (state == CONVERT) && (phase == 4'd5);
+    last_vote_next = (state == SEARCH) && (votes_taken == 3'(Votes - 1));
     for (int i = 0; i < 7; i++) begin
       keep_next[i]  = last_vote_next && (bit_index == 3'(i));
       trial_next[i] = last_vote_next && (bit_index == 3'(i + 1));
     end
   end
 
-  always_ff @(negedge clk or negedge rst_sync_n) begin
+  // The search registers and the power-up lines hold still through
+  // conversion, and the trim too unless trim_in drives it.
+  sar_clock_gate_strong gate_search (.clk(clk_n), .enable(state != CONVERT), .gated(clk_search));
+  sar_clock_gate_strong gate_trim (.clk(clk_n), .enable(state != CONVERT || trim_ovr), .gated(clk_trim));
+
+  always_ff @(posedge clk_busy or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      state       <= TOP_RESET;
-      phase       <= '0;
+      state <= TOP_RESET;
+      phase <= '0;
+    end else begin
+      state <= state_next;
+      phase <= phase_next;
+    end
+  end
+
+  always_ff @(posedge clk_search or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       bit_index   <= '0;
       votes_taken <= '0;
       last_vote   <= 1'b0;
-      decide      <= '0;
-      last        <= 1'b0;
-      hold_sample <= 1'b0;
       keep        <= '0;
       trial       <= '0;
     end else begin
-      state       <= state_next;
-      phase       <= phase_next;
       bit_index   <= bit_index_next;
       votes_taken <= votes_taken_next;
       last_vote   <= last_vote_next;
-      decide      <= decide_next;
-      last        <= last_next;
-      hold_sample <= hold_sample_next;
       keep        <= keep_next;
       trial       <= trial_next;
     end
@@ -170,7 +232,7 @@ module sar_ctrl (
   // only register besides the DAC's on comp, so the comp net stays small.
   logic decision;
 
-  always_ff @(negedge clk or negedge rst_sync_n)
+  always_ff @(posedge clk_busy or negedge rst_sync_n)
     if (!rst_sync_n) decision <= 1'b0;
     else             decision <= comp;
 
@@ -189,33 +251,22 @@ module sar_ctrl (
     end
   end
 
-  always_ff @(negedge clk or negedge rst_sync_n)
+  always_ff @(posedge clk_search or negedge rst_sync_n)
     if (!rst_sync_n) at_least <= '0;
     else             at_least <= decision ? at_least_if_high : at_least_if_low;
 
   // status and analog controls
   logic ready;
 
-  always_ff @(negedge clk or negedge rst_sync_n) begin
+  always_ff @(posedge clk_busy or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      ready     <= 1'b0;
-      sample    <= 1'b0;
-      top_short <= 1'b1;
-      comp_en   <= 1'b0;
-      trimh     <= 1'b0;
-      trim_done <= 1'b0;
+      ready   <= 1'b0;
+      sample  <= 1'b0;
+      comp_en <= 1'b0;
     end else begin
       ready <= last;
-      if (override_entry || enter_search) top_short <= 1'b0;
-      if (enter_search) begin
-        trimh   <= 1'b1;
-        comp_en <= 1'b1;
-      end
-      if (override_entry || enter_convert) trim_done <= 1'b1;
-      if (enter_convert) begin
-        trimh   <= 1'b0;
-        comp_en <= 1'b0;
-      end
+      if (enter_search) comp_en <= 1'b1;
+      if (enter_convert) comp_en <= 1'b0;
       // sampling edge; the first decision needs no DAC move
       if (hold_sample) begin
         sample  <= 1'b0;
@@ -223,6 +274,20 @@ module sar_ctrl (
       end
       if (override_entry || enter_convert || last) sample <= 1'b1;
       if (last) comp_en <= 1'b0;
+    end
+  end
+
+  // power-up lines
+  always_ff @(posedge clk_trim or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      top_short <= 1'b1;
+      trimh     <= 1'b0;
+      trim_done <= 1'b0;
+    end else begin
+      if (override_entry || enter_search) top_short <= 1'b0;
+      if (enter_search) trimh <= 1'b1;
+      if (enter_convert) trimh <= 1'b0;
+      if (override_entry || enter_convert) trim_done <= 1'b1;
     end
   end
 
@@ -245,7 +310,7 @@ module sar_ctrl (
     end
   end
 
-  always_ff @(negedge clk or negedge rst_sync_n)
+  always_ff @(posedge clk_trim or negedge rst_sync_n)
     if (!rst_sync_n) trim <= 7'd64;
     else             trim <= decision ? trim_if_high : trim_if_low;
 
@@ -255,38 +320,50 @@ module sar_ctrl (
   logic [7:0] dacn_hi_copy, dacn_lo_copy;
   logic       clear_n;
 
-  always_ff @(negedge clk or negedge rst_sync_n)
+  always_ff @(posedge clk_busy or negedge rst_sync_n)
     if (!rst_sync_n) clear_n <= 1'b0;
     else             clear_n <= decide[8];
 
-  always_ff @(negedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      dacp_hi      <= '0;
-      dacp_lo      <= '0;
-      dacn_hi_copy <= '0;
-      dacn_lo_copy <= '0;
-    end else begin
-      for (int k = 0; k < 9; k++) begin
-        if (decide[k]) begin
-          dacp_hi[k] <= comp;
-          dacp_lo[k] <= !comp;
-        end else if (last) begin
-          dacp_hi[k] <= 1'b0;
-          dacp_lo[k] <= 1'b0;
-        end
+  // The registers of each pair of capacitors load on four edges a
+  // conversion: the two decisions and the two clears.
+  logic [8:0] clk_dac;
+
+  for (genvar k = 0; k < 8; k += 2) begin : gate_dac
+    sar_clock_gate_strong gate (.clk(clk_n), .enable(decide[k] || decide[k + 1] || last || clear_n),
+                                .gated(clk_dac[k]));
+    assign clk_dac[k + 1] = clk_dac[k];
+  end
+
+  sar_clock_gate gate_dummy (.clk(clk_n), .enable(decide[8] || last), .gated(clk_dac[8]));
+
+  for (genvar k = 0; k < 9; k++) begin : dac_p
+    always_ff @(posedge clk_dac[k] or negedge rst_sync_n)
+      if (!rst_sync_n) begin
+        dacp_hi[k] <= 1'b0;
+        dacp_lo[k] <= 1'b0;
+      end else if (decide[k]) begin
+        dacp_hi[k] <= comp;
+        dacp_lo[k] <= !comp;
+      end else if (last) begin
+        dacp_hi[k] <= 1'b0;
+        dacp_lo[k] <= 1'b0;
       end
-      // The N side moves opposite to the P side. It has registers of its
-      // own, because one flop cannot drive two 160 fF lines in time.
-      for (int k = 0; k < 8; k++) begin
-        if (decide[k]) begin
-          dacn_hi_copy[k] <= !comp;
-          dacn_lo_copy[k] <= comp;
-        end else if (clear_n) begin
-          dacn_hi_copy[k] <= 1'b0;
-          dacn_lo_copy[k] <= 1'b0;
-        end
+  end
+
+  // The N side moves opposite to the P side. It has registers of its own,
+  // because one flop cannot drive two 160 fF lines in time.
+  for (genvar k = 0; k < 8; k++) begin : dac_n
+    always_ff @(posedge clk_dac[k] or negedge rst_sync_n)
+      if (!rst_sync_n) begin
+        dacn_hi_copy[k] <= 1'b0;
+        dacn_lo_copy[k] <= 1'b0;
+      end else if (decide[k]) begin
+        dacn_hi_copy[k] <= !comp;
+        dacn_lo_copy[k] <= comp;
+      end else if (clear_n) begin
+        dacn_hi_copy[k] <= 1'b0;
+        dacn_lo_copy[k] <= 1'b0;
       end
-    end
   end
 
   assign dacn_hi = dacn_hi_copy;
@@ -296,21 +373,27 @@ module sar_ctrl (
   // the earlier nine are shifted in a clock late and the tenth is still in
   // decision when the code is loaded. result[0] is the P-side dummy's.
   logic [8:0] result;
+  logic       clk_result;
 
-  always_ff @(negedge clk or negedge rst_sync_n)
+  sar_clock_gate gate_result (.clk(clk_n), .enable(|decide[6:0] || decide[8] || last),
+                              .gated(clk_result));
+
+  always_ff @(posedge clk_result or negedge rst_sync_n)
     if (!rst_sync_n) result <= '0;
     else             result <= {result[7:0], decision};
 
   // output register, on the rising edge after the last decision
-  always_ff @(posedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      dout   <= '0;
-      dvalid <= 1'b0;
-    end else begin
-      dvalid <= ready;
-      if (ready) dout <= {result, decision};
-    end
-  end
+  logic clk_out;
+
+  sar_clock_gate gate_out (.clk(clk), .enable(ready), .gated(clk_out));
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) dvalid <= 1'b0;
+    else             dvalid <= ready;
+
+  always_ff @(posedge clk_out or negedge rst_sync_n)
+    if (!rst_sync_n) dout <= '0;
+    else             dout <= {result, decision};
 
   assign trim_out = trim;
 

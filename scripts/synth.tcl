@@ -4,7 +4,9 @@ yosys -import
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set out $::env(SYNTH_OUT)
 
-read_slang rtl/sar_ctrl.sv
+# the clock gate and inverter as the kit's cells, as in the flow
+read_liberty -lib $lib
+read_slang -D SYNTHESIS rtl/sar_ctrl.sv flow/clock_cells.v
 synth -top sar_ctrl -flatten
 dfflibmap -liberty $lib -dont_use sky130_fd_sc_hd__lpflow_*
 abc -liberty $lib -dont_use sky130_fd_sc_hd__lpflow_*

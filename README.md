@@ -53,7 +53,7 @@ Offsets are the worst of 20 fixed-seed mismatch samples at each corner.
 | function_tt, function | adc.code_error_lsb, after a best-fit gain and offset | at most 2 LSB | 0.56 | 0.95 | 0.44 | schematic with the extracted core |
 | | adc.fs_vpp, full scale from the fit | | 1.187 V | 1.179 V | 1.196 V | schematic with the extracted core |
 | function_gates (project) | adc_gates.code_error_lsb, synthesised controller on transistors | at most 2 LSB | 3.04 (not converged, open) | | | schematic with the extracted core |
-| power | adc_gates.power_mw | at most 3 mW | 2.90 | | | schematic with the extracted core |
+| power | adc_gates.power_mw, the controller from the kit's Liberty | at most 3 mW | 2.98 | | | schematic with the extracted core, controller from Liberty |
 | ref_ripple | ripple.ripple_uv, mid-scale pair | at most 586 uV | 305 | 409 | 244 | extracted core |
 | ripple_worst (project) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 442 | 530 | 432 | extracted core |
 | dac_settling (project) | ripple.top_error_lsb, against DAC edges 2 ns earlier | at most 0.1 LSB | 0.012 | 0.032 | 0.083 | extracted core |
@@ -77,12 +77,12 @@ The whole-ADC and trim benches read `comp` as the controller's registers
 take it. Their d_cosim bridge passes `comp` to the RTL t_comp late, where
 t_comp is the longest routed path from the comp port to a register plus
 its setup, at the kit's library nearest each corner with the 5% derate:
-0.67, 1.10 and 0.42 ns at tt, ss_cold and ff_hot (ss_n40C_1v76 stands for
+0.73, 1.11 and 0.49 ns at tt, ss_cold and ff_hot (ss_n40C_1v76 stands for
 ss_cold). `make flow` writes these into `benches/comp_capture.spice`. A
 decision that moves `comp` later than 3.9 ns less t_comp after the rising
 edge is therefore read as the decision before it, as the routed controller
 would read it. The comparator moves `comp` for an input 10 uV beyond its
-trip point 1.63 ns after the rising edge at ss_cold, which leaves 1.18 ns
+trip point 1.63 ns after the rising edge at ss_cold, which leaves 1.16 ns
 there. Its tail is held about one threshold above vss in reset, and its
 tail device, latch inputs and output gate were sized for speed (failure
 note "Late comparator decisions").
@@ -98,14 +98,23 @@ At ss_cold the staircase's end codes clip at 0 and 1023, because the
 buffers' offsets narrow the full scale to 1.179 Vpp there, under the
 specification's 1.2 Vpp and the staircase's 1.18 V span.
 
-The reference buffers draw 1.32 mA at tt (`stability.idd_ua` on the
-extracted core), most of the 2.90 mW, which leaves power 3% under its limit.
+Power at tt is 2.978 mW in a `signoff sim` run of `adc_gates` on this
+commit, 0.7% under its limit. The bench measures vdd (2.571 mW) and the
+line drivers with the clock buffer (0.064 mW) on transistors, and its post
+script adds the controller's cells as the kit's Liberty gives them
+(0.343 mW, OpenSTA with the activity of a gate-level Icarus run of the
+synthesised netlist inside the model), because the kit's cell netlists
+carry none of the wiring inside the cells and draw well under half of it.
+The controller gates the clocks of the registers that hold still
+(datasheet, section Operation and timing), which took it from 0.68 mW. The reference
+buffers draw 1.32 mA at tt (`stability.idd_ua` on the extracted core).
 Under continuous conversion vrefp and vrefn sit away from their idle levels
 by the DAC's average current times 1/gm of their input pairs, and that
 droop sets most of the ripple, so the outer two buffers run at 650 and
 570 uA (datasheet, section References). The ripple rows take the top-plate
 error against the references' idle values after ten warm-up conversions
-about mid scale.
+about mid scale, and two more rows hold the first four conversions and code
+0 after 1000000000, which stand open in `signoff/pending`.
 
 All four planted faults are caught in the same run: the decap's two MIM
 layers in series fails LVS in `signoff/refbuf.toml`; trimh on the wrong
@@ -231,7 +240,7 @@ that everything that failed is listed in `signoff/pending` with its reason.
 | `layout/` | The Magic Tcl script that draws the reference core, and its picture script |
 | `rtl/` | The controller `sar_ctrl.sv` and its d_cosim wrapper |
 | `model/` | The real-number SystemVerilog model, one module a block, around the controller's RTL (`model/README.md` gives its equations) |
-| `tb/` | The controller's self-checking testbench around the model |
+| `tb/` | The controller's self-checking testbench around the model, and the activity dump for the controller's power |
 | `flow/` | The controller's configuration, constraints and hook for the stock OpenROAD flow |
 | `benches/` | ngspice testbenches, one for each figure family, the model bench's block decks (`benches/model/`), and the routed wire loads that the flow writes |
 | `scripts/` | Synthesis, the gate-netlist writer, the ripple stimulus, the code fit, the controller's power from the kit's Liberty, the model, agreement, controller and flow benches, the spectrum measurement, the datasheet curves, and the convergence and crossed-corner runners (Tcl) |

@@ -61,6 +61,30 @@ trim lines act around the power-up search only and get 2.5 ns, which leaves
 the trim capacitors and the top-plate release 1.4 ns before the comparator
 fires.
 
+Most of the controller's power goes into the clock pins of its flops, so
+registers that hold still run on gated clocks. Each gate is one of the
+kit's integrated clock gates, which latches its enable while its clock is
+low: dlclkp_4 where it drives the DAC registers or more than ten flops,
+dlclkp_1 elsewhere.
+
+| Registers | Clocked on |
+|---|---|
+| Search counters and vote flags, reset synchroniser | every edge until conversion starts |
+| Trim, top_short, trimh, trim_done | every edge until conversion starts, and while `trim_ovr` is high |
+| DAC registers of each pair of capacitors | their two decisions and the clears, four edges of sixteen |
+| DAC registers of the dummy | its decision and the clear |
+| Code shift register | the edges of decisions 2 to 10 |
+| `dout` | the rising edge after the last decision |
+| State, phase, decision and the analog controls | every edge |
+
+Every falling-edge register takes the rising edge of a gate on the
+inverted clock, the busy ones through a gate that is always on, so that
+before any clock tree is built they all see the same two cells of clock
+delay. The DAC's decide lines are decoded from the phase counter instead
+of being registered. Counted from the kit's Liberty with the activity of
+200 conversions, the controller draws 0.343 mW at tt, against 0.68 mW
+without the gates.
+
 ### Comparator
 
 The comparator is a dynamic preamplifier followed by a StrongARM latch, an
@@ -86,22 +110,22 @@ The controller captures `comp` in 35 flops (the 34 DAC registers and one
 decision register). Port delays count from the mean arrival of the clock at
 the controller's registers, and the comparator takes its clock from the same
 point. The SDC gives `comp` a max input delay of 2.4 ns and a min input
-delay of 0, and the routed controller accepts `comp` up to 2.454 ns after
+delay of 0, and the routed controller accepts `comp` up to 2.461 ns after
 that point at the slow library (ss_n40C_1v60 with the 5% derate). Its
 longest path from the comp port to a register plus that register's setup
-(t_comp) runs through a buf_8, a buf_12 and an a22o_1 into a dfrtp_2:
+(t_comp) runs through a buf_8, a buf_12, a buf_4 and an o2bb2ai_1 into a dfrtp_2:
 
 | Library | Stands for | t_comp |
 |---|---|---|
-| tt_025C_1v80 | tt | 0.67 ns |
-| ss_n40C_1v76 | ss_cold | 1.10 ns |
-| ff_100C_1v95 | ff_hot | 0.42 ns |
-| ss_n40C_1v60 | the flow's slow corner | 1.53 ns |
+| tt_025C_1v80 | tt | 0.73 ns |
+| ss_n40C_1v76 | ss_cold | 1.11 ns |
+| ff_100C_1v95 | ff_hot | 0.49 ns |
+| ss_n40C_1v60 | the flow's slow corner | 1.49 ns |
 
 The comparator moves `comp` for an input 10 uV past its trip point, after a
 decision of the other sign, 1.08 ns after the clock at tt, 1.63 ns at
 ss_cold and 0.79 ns at ff_hot (row `comparator_speed`, at most 2.4 ns), so
-every such decision reaches the registers with 1.18 ns to spare at ss_cold.
+every such decision reaches the registers with 1.16 ns to spare at ss_cold.
 The whole-ADC and trim benches read `comp` t_comp before the falling edge,
 as these registers do. The comparator has no freeze, so an input closer to
 its trip point regenerates for longer, and one within about 2e-16 V of it
@@ -132,7 +156,23 @@ conversion adds, so the two outer buffers get most of the current. vcm
 moves both top plates alike and gets the least. The ripple rows hold the
 top-plate error against the references' idle values after ten conversions
 about mid scale, by which time vrefp - vrefn moves by under 3 uV from one
-conversion to the next.
+conversion to the next, and two more rows hold the cases that load the
+buffers hardest.
+
+The first conversions after the trim see more droop than later ones. When
+conversion starts, vrefp droops and the ota_n pair's tail follows it, and
+the pair's gate capacitance carries that step onto ref900, which has only
+the source's 100 kohm behind it. vrefp droops furthest in the third and
+fourth conversions and recovers over about five more. The mid-scale pair
+over the first four conversions (`ripple_start`) holds 586 uV at tt,
+ss_cold and ff_hot, but reads 646 uV slow and hot at 1.71 V with R and C
+high. A conversion whose upper bits all go one way, code 0 after
+1000000000 (`ripple_zero`), puts the whole array on the settled droop, so
+it reads about twice the mid-scale pair's second decision: 604 uV at tt and
+751 uV at ss_cold. Neither is met, and the failure note "References at the
+start of conversion and at code 0" records three attempts on each. Only
+more buffer current moves code 0, by about its own ratio, and 1.5 times the
+present 1.32 mA would break the 3 mW power limit.
 
 ## Results
 
@@ -160,7 +200,7 @@ falling edge, as the routed controller's registers take it.
 | Model codes against transistor codes, 8 samples of a sine | at most 2 LSB | 1 | 2 | 1 | model against schematic with the extracted core | `agreement` |
 | Code error after best-fit gain and offset, 16 steps | at most 2 LSB | 0.56 | 0.95 | 0.44 | schematic with the extracted core | `adc` |
 | Full scale from the fit | | 1.187 V | 1.179 V | 1.196 V | schematic with the extracted core | `adc` |
-| Power at 8 MS/s | at most 3 mW | 2.90 | | | schematic with the extracted core | `adc_gates` |
+| Power at 8 MS/s, the controller from the kit's Liberty | at most 3 mW | 2.98 | | | schematic with the extracted core | `adc_gates` |
 | Reference core supply current | | 1.32 mA | 1.05 mA | 1.66 mA | extracted core | `stability` |
 | Reference ripple, mid-scale pair | at most 586 uV | 305 | 409 | 244 | extracted core | `ripple` |
 | Reference ripple, code 160 after code 0 | at most 586 uV | 442 | 530 | 432 | extracted core | `ripple` |
@@ -196,9 +236,12 @@ tone at -1 dBFS:
 
 The reference ripple at each decision instant: the top-plate error of the
 run with the buffers against the same run with the references held at their
-idle values, for the mid-scale pair and for a conversion at code 160 after
-one at code 0, both after ten warm-up conversions about mid scale, at the
-corner with the largest error (ripple bench, extracted reference core):
+idle values, for the mid-scale pair in the first four conversions of a run,
+the mid-scale pair and a conversion at code 160 after one at code 0 after
+ten warm-up conversions about mid scale, and a conversion at code 0 after
+1000000000, at the corner where code 0 reads worst (ripple bench, extracted
+reference core). Code 0 crosses 586 uV, and stands open in
+`signoff/pending`:
 
 ![ripple](curves/ripple.png)
 
