@@ -29,11 +29,10 @@ the long records such as the SNDR. The datasheet is `doc/datasheet.md`.
 ## Results
 
 The figures below were made by `make test` (through `.ci/run`, with an
-empty HOME) on a clean clone of commit b8aadad, which ran `signoff run` on
-`signoff/sar.toml` and `signoff/refbuf.toml` side by side. A second such
-run, of commit 92d0135, which adds a fix to the crossed-corner table script
-and its tests, gave exactly the same figures. The commits after it change
-comments, the documents and the pending list only. The reference
+empty HOME) on a clean clone of commit 3804429, which ran `signoff run` on
+`signoff/sar.toml` and `signoff/refbuf.toml` side by side in 2,978 s. The
+commit after it changes the documents, the pending list and one key of the
+ripple_zero row that signoff could not read. The reference
 ripple, settling and stability rows run on the extracted reference core
 (capacitance only) with the schematic DAC and comparator. The whole-ADC
 benches (`adc`, `adc_gates`, `agreement`) also hold the extracted reference
@@ -52,11 +51,13 @@ Offsets are the worst of 20 fixed-seed mismatch samples at each corner.
 | model_agreement | agreement.code_diff_lsb, 8 samples of a sine | at most 2 LSB | 1 | 2 | 1 | model against schematic with the extracted core |
 | function_tt, function | adc.code_error_lsb, after a best-fit gain and offset | at most 2 LSB | 0.56 | 0.95 | 0.44 | schematic with the extracted core |
 | | adc.fs_vpp, full scale from the fit | | 1.187 V | 1.179 V | 1.196 V | schematic with the extracted core |
-| function_gates (project) | adc_gates.code_error_lsb, synthesised controller on transistors | at most 2 LSB | 3.04 (not converged, open) | | | schematic with the extracted core |
+| function_gates (project) | adc_gates.code_error_lsb, synthesised controller on transistors | at most 2 LSB | 2.23 (not converged, open) | | | schematic with the extracted core |
 | power | adc_gates.power_mw, the controller from the kit's Liberty | at most 3 mW | 2.98 | | | schematic with the extracted core, controller from Liberty |
 | ref_ripple | ripple.ripple_uv, mid-scale pair | at most 586 uV | 305 | 409 | 244 | extracted core |
-| ripple_worst (project) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 442 | 530 | 432 | extracted core |
-| dac_settling (project) | ripple.top_error_lsb, against DAC edges 2 ns earlier | at most 0.1 LSB | 0.012 | 0.032 | 0.083 | extracted core |
+| ripple_worst (project) | ripple.ripple_worst_uv, code 160 after code 0 | at most 586 uV | 441 | 528 | 431 | extracted core |
+| ripple_start (project) | ripple.ripple_start_uv, mid-scale pair in the first four conversions | at most 586 uV | 389 | 496 | 315 | extracted core |
+| ripple_zero (project) | ripple.ripple_zero_uv, code 0 after 1000000000 | at most 586 uV | 605 (open) | 749 (open) | 563 | extracted core |
+| dac_settling (project) | ripple.top_error_lsb, against DAC edges 2 ns earlier | at most 0.1 LSB | 0.012 | 0.033 | 0.083 | extracted core |
 | offset_trimmed | trim.offset_trimmed_uv | at most 586 uV | 301 | 237 | 332 | schematic |
 | offset_trimmed_quick (project) | trim.offset_trimmed_uv, 4 samples | at most 527 uV | 213 | | | schematic |
 | offset_untrimmed | trim.offset_untrimmed_mv (reported) | | 4.1 | 4.0 | 4.1 | schematic |
@@ -71,7 +72,7 @@ Offsets are the worst of 20 fixed-seed mismatch samples at each corner.
 | comparator_kick (project) | comparator.cm_kick_mv, common mode on the floating top plates | at most 100 mV | 18.6 | 11.4 | 34.9 | schematic |
 | stability_900, _600, _300 | stability.pm_*_deg | at least 60 deg | 90.6, 90.2, 91.7 | 90.8, 90.5, 91.7 | 90.5, 89.7, 91.9 | extracted core |
 | logic_bench, logic_reset | logic.failures, unknown_outputs | 0, 0 | 0, 0 | | | RTL with the model |
-| flow_violations, setup_slack, hold_slack | flow.violations, setup_slack_ns, hold_slack_ns, worst of the slow and fast libraries | 0, at least 0, at least 0 | 0, +0.017 ns, +0.149 ns | | | routed controller |
+| flow_violations, setup_slack, hold_slack | flow.violations, setup_slack_ns, hold_slack_ns, worst of the slow and fast libraries | 0, at least 0, at least 0 | 0, +0.061 ns, +0.115 ns | | | routed controller |
 
 The whole-ADC and trim benches read `comp` as the controller's registers
 take it. Their d_cosim bridge passes `comp` to the RTL t_comp late, where
@@ -183,7 +184,8 @@ time allowance, and stands open in `signoff/pending`.
 ### Bench cost
 
 Wall minutes a run, from the file times of the clean-clone CI run of
-b8aadad, with nothing else running on the 8 cores. The same tree's figures do not move from run to run, but the
+b8aadad, with nothing else running on the 8 cores (not measured again for
+3804429). The same tree's figures do not move from run to run, but the
 machine's speed does: two runs of one earlier tree took 36 and 21 minutes.
 
 | Bench | Runs | Minutes a run |
@@ -201,10 +203,9 @@ machine's speed does: two runs of one earlier tree took 36 and 21 minutes.
 | faults (three) | 3 | 1.2 in all |
 | `signoff/refbuf.toml`, whole run | 1 | under 1 |
 
-The whole `.ci/run` took 34 minutes (2,042 s), inside the 45-minute bound
-and over the 30-minute aim. The second run, of 92d0135, took 46 minutes
-(2,732 s), with adc and ripple at 28 to 32 minutes a run; one more
-simulation shared the cores during its first ten minutes. The ripple bench
+The whole `.ci/run` of 3804429 took 50 minutes (2,978 s) with nothing else
+running, over the 45-minute bound and the 30-minute aim; that of b8aadad
+took 34 minutes (2,042 s). The ripple bench
 now runs fourteen conversions on a core of 964 extracted MOS devices, and
 takes as long as the three adc runs. The costs stand in `signoff/pending`.
 
@@ -222,8 +223,8 @@ make        # netlists, controller views, the drawn reference core, and one typi
 make test   # everything from source, the measurement tests, signoff on both configurations side by side, the pending list
 ```
 
-`make test` (through `.ci/run`) was run on fresh clones of commits b8aadad
-and 92d0135 with an empty HOME and gave the results above. `make` was last run on its
+`make test` (through `.ci/run`) was run on a fresh clone of commit 3804429
+with an empty HOME and gave the results above. `make` was last run on its
 own on a fresh clone of commit c8a6585, where it took 60 minutes, most of it
 the typical whole-ADC run; its `adc` run is the one that `make test` also
 makes.

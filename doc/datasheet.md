@@ -186,9 +186,8 @@ parameters the model bench measures on the same netlists at each corner and
 sample. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, R and C
 high) and ff_hot (1.89 V, 85 C, R and C low).
 
-All figures below come from `make test` on a clean clone of commit b8aadad
-(`.ci/run`, which runs `signoff run` on both configurations), and a second
-run of commit 92d0135 gave the same figures. Offsets are
+All figures below come from `make test` on a clean clone of commit 3804429
+(`.ci/run`, which runs `signoff run` on both configurations). Offsets are
 the worst of 20 fixed-seed mismatch samples at each corner, and SNDR the
 worst of four. The whole-ADC and trim benches read `comp` t_comp before the
 falling edge, as the routed controller's registers take it.
@@ -203,8 +202,10 @@ falling edge, as the routed controller's registers take it.
 | Power at 8 MS/s, the controller from the kit's Liberty | at most 3 mW | 2.98 | | | schematic with the extracted core | `adc_gates` |
 | Reference core supply current | | 1.32 mA | 1.05 mA | 1.66 mA | extracted core | `stability` |
 | Reference ripple, mid-scale pair | at most 586 uV | 305 | 409 | 244 | extracted core | `ripple` |
-| Reference ripple, code 160 after code 0 | at most 586 uV | 442 | 530 | 432 | extracted core | `ripple` |
-| DAC top-plate error at the decision instants | at most 0.1 LSB | 0.012 | 0.032 | 0.083 | extracted core | `ripple` |
+| Reference ripple, code 160 after code 0 | at most 586 uV | 441 | 528 | 431 | extracted core | `ripple` |
+| Reference ripple, mid-scale pair in the first four conversions | at most 586 uV | 389 | 496 | 315 | extracted core | `ripple` |
+| Reference ripple, code 0 after 1000000000 (open) | at most 586 uV | 605 | 749 | 563 | extracted core | `ripple` |
+| DAC top-plate error at the decision instants | at most 0.1 LSB | 0.012 | 0.033 | 0.083 | extracted core | `ripple` |
 | Trimmed comparator offset | at most 586 uV | 301 | 237 | 332 | schematic | `trim` |
 | Untrimmed comparator offset (reported) | | 4.1 mV | 4.0 mV | 4.1 mV | schematic | `trim` |
 | Trim search, clocks from reset release | at most 64 | 51.2 | 51.2 | 51.2 | schematic | `trim` |
@@ -216,10 +217,10 @@ falling edge, as the routed controller's registers take it.
 | Comparator common-mode kick on the top plates | at most 100 mV | 18.6 | 11.4 | 34.9 | schematic | `comparator` |
 | Buffer phase margins (900, 600, 300 mV) | at least 60 deg | 90.6, 90.2, 91.7 | 90.8, 90.5, 91.7 | 90.5, 89.7, 91.9 | extracted core | `stability` |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL with the model | `logic` |
-| Routed controller: violations, worst setup and hold slack of the slow and fast libraries | 0, at least 0, at least 0 | 0, +0.017 ns, +0.149 ns | | | routed controller | `flow` |
+| Routed controller: violations, worst setup and hold slack of the slow and fast libraries | 0, at least 0, at least 0 | 0, +0.061 ns, +0.115 ns | | | routed controller | `flow` |
 
 The whole ADC with the synthesised controller on the kit's transistor
-cells (`adc_gates`) reads 3.04 LSB of code error at tt in this run. That
+cells (`adc_gates`) reads 2.23 LSB of code error at tt in this run. That
 bench runs at trtol 7, where ngspice steps over the comparator's
 regeneration and misreads decisions, so the figure is the bench's and not
 the circuit's (the RTL controller's benches above hold the same analog
@@ -228,7 +229,7 @@ core). It stands open in `signoff/pending`.
 ## Curves
 
 The curves are drawn by `make plots` from the run folders of the
-clean-clone CI run of commit b8aadad, the run of the table above. The
+clean-clone CI run of commit 3804429, the run of the table above. The
 model's output spectrum at its worst run, 4096 conversions of a 3.979 MHz
 tone at -1 dBFS:
 
