@@ -169,9 +169,8 @@ module sar_ctrl (
   // decision 10, hold_sample the sampling edge. They are decoded from the
   // phase, which settles a whole clock before comp arrives, and kept as
   // nets through synthesis, so comp only chooses between two next values
-  // that are ready. keep[i] and trial[i]
-  // mark the edge that reads the fifth vote on trim bit i and on the bit
-  // above it. They are decoded from the vote counts alone, which keeps the
+  // that are ready. keep[i] and trial[i] mark the edge that reads the fifth
+  // vote on trim bit i and on the bit above it. They are decoded from the vote counts alone, which keeps the
   // late trim_ovr out of them. No decision falls on the edge that enters a
   // state, so nothing is lost.
   (* keep *) logic [8:0] decide;
@@ -324,8 +323,9 @@ module sar_ctrl (
     if (!rst_sync_n) clear_n <= 1'b0;
     else             clear_n <= decide[8];
 
-  // The registers of each pair of capacitors load on four edges a
-  // conversion: the two decisions and the two clears.
+  // The registers of each pair of capacitors load on three edges a
+  // conversion: the two decisions and the clear (last and clear_n fall on
+  // the same edge).
   logic [8:0] clk_dac;
 
   for (genvar k = 0; k < 8; k += 2) begin : gate_dac

@@ -71,7 +71,7 @@ dlclkp_1 elsewhere.
 |---|---|
 | Search counters and vote flags, reset synchroniser | every edge until conversion starts |
 | Trim, top_short, trimh, trim_done | every edge until conversion starts, and while `trim_ovr` is high |
-| DAC registers of each pair of capacitors | their two decisions and the clears, four edges of sixteen |
+| DAC registers of each pair of capacitors | their two decisions and the clear, three edges of sixteen |
 | DAC registers of the dummy | its decision and the clear |
 | Code shift register | the edges of decisions 2 to 10 |
 | `dout` | the rising edge after the last decision |
